@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of logfoldsar
+# ---------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+BUILD    := build
+COSIM    := $(BUILD)/cosim/logfoldsar_cosim.so
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim test signoff ci sampler pending clean
+
+all: cosim
+
+# ===========================================================================
+# Controller for d_cosim, built from source with vlnggen
+# ===========================================================================
+$(COSIM): rtl/logfoldsar_ctrl.sv cosim/logfoldsar_cosim.v
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal -sv \
+	    $(CURDIR)/rtl/logfoldsar_ctrl.sv $(CURDIR)/cosim/logfoldsar_cosim.v \
+	    --top-module logfoldsar_cosim > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
+	test -f $@
+
+cosim: $(COSIM)
+
+# ===========================================================================
+# Tests: measurement code and controller
+# ===========================================================================
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ===========================================================================
+# Sign-off of every configuration
+# ===========================================================================
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+	    echo "=== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "=== signoff/pending"; cat signoff/pending
+
+ci: cosim test signoff pending
+
+# ===========================================================================
+# Longer runs, recorded by hand in doc/records
+# ===========================================================================
+sampler:
+	@for corner in ss_cold ss_hot tt; do \
+	    $(SIGNOFF) sim signoff/logfoldsar.toml sampler --corner $$corner; \
+	done
+
+clean:
+	rm -rf $(BUILD)

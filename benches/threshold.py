@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------
+# threshold.py    comparator 4 threshold: alone, then in tester mode
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+import flash_alone  # noqa: E402
+from channel import codes, spice  # noqa: E402
+from measure import bisect  # noqa: E402
+
+BRACKET_MV = 6.0
+STEPS = 7
+
+# frame order after TSYNC: SIGN, THERM[7], ..., THERM[1], RED
+FRAME_BIT = {"sign": 0, **{f"therm{j}": 8 - j for j in range(1, 8)}, "red": 8}
+COMPARATOR = 4
+
+
+def frame_bit(rows, name):
+    # bit i leaves on the falling edge in clock 2 + i and is sampled on
+    # the rising edge that ends that clock
+    sample = channel.START + (3 + FRAME_BIT[name]) * channel.PERIOD
+    sync = codes.value_at(rows, "tsync", channel.START + 3 * channel.PERIOD)
+    if sync != 1:
+        raise spice.SpiceError("TSYNC is not high with the first frame bit")
+    return codes.value_at(rows, "tdo", sample)
+
+
+def tester_decision(context, vin_mv, step):
+    folder = context["folder"] / f"tester_{step:02d}"
+    stop = channel.START + (4 + FRAME_BIT[f"therm{COMPARATOR}"]) * channel.PERIOD
+    text = channel.deck(context, 1e-3 * vin_mv, stop, test=True,
+                        title=f"tester mode at {vin_mv:.4f} mV")
+    spice.run_text(text, folder)
+    return frame_bit(channel.read_events(folder), f"therm{COMPARATOR}")
+
+
+def main():
+    context = spice.bench_context()
+    if not channel.COSIM.is_file():
+        raise spice.SpiceError(f"controller not built: {channel.COSIM} (make cosim)")
+
+    alone_mv = flash_alone.threshold_mv(context["header"], context["netlist"],
+                                        context["folder"] / "alone")
+    print(f"alone_threshold_mv = {alone_mv:.4f}")
+
+    step = [0]
+
+    def decide(vin_mv):
+        decision = tester_decision(context, vin_mv, step[0])
+        step[0] += 1
+        return decision
+
+    # a bracket end reached raises, which fails the row
+    tester_mv, _ = bisect.bisect(decide, alone_mv - BRACKET_MV, alone_mv + BRACKET_MV, STEPS)
+
+    print(f"tester_threshold_mv = {tester_mv:.4f}")
+    print(f"delta_mv = {abs(tester_mv - alone_mv):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, codes.CodeError, bisect.BracketError) as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        sys.exit(1)

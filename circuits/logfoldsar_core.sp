@@ -1,0 +1,140 @@
+* ---------------------------------------------------------------------------
+* logfoldsar_core.sp  analog top of the channel
+* ---------------------------------------------------------------------------
+* Leaf blocks are included by the benches.  Wire loads (cw_*) are estimates
+* ahead of layout.
+
+.subckt logfoldsar_core vinp vinn vrefp vrefn vcm ladp ladn ibias clk
++ track flash sar en5 en4 en3 en2 en1 en0 up5 up4 up3 up2 up1 up0
++ sign therm7 therm6 therm5 therm4 therm3 therm2 therm1 cmp_p cmp_n cmp_ready
++ VDD VSS
+
+* ===========================================================================
+* References
+* ===========================================================================
+* 14 pF a pin keeps the S step's 47 fC under 4 mV of droop
+XCDP vrefp VSS cap_cmim w=96u l=96u
+XCDN vrefn VSS cap_cmim w=96u l=96u
+XCDM vcm   VSS cap_cmim w=96u l=96u
+
+XLAD ladp ladn t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 VSS ladder
+
+* ===========================================================================
+* Clock gating
+* ===========================================================================
+XCG clk track flash sar up5 up4 up3 up2 up1 up0
++ trk_e trk trk_b prep sclk sarclk pre_en upb5 upb4 upb3 upb2 upb1 upb0 VDD VSS clock_gate
+
+CW_TRK_E trk_e VSS 100f
+CW_TRK_B trk_b VSS 100f
+CW_TRK   trk   VSS 20f
+CW_PREP  prep  VSS 150f
+CW_VTOP  t8    VSS 50f
+
+* ===========================================================================
+* Input bootstraps, one a side
+* ===========================================================================
+XBP vinp boot_p trk VDD VSS bootstrap
+XBN vinn boot_n trk VDD VSS bootstrap
+CW_BOOT_P boot_p VSS 60f
+CW_BOOT_N boot_n VSS 60f
+
+* ===========================================================================
+* CDAC
+* ===========================================================================
+XARR top_p top_n
++ p_s p_u1 p_u2 p_u3 p_u4 p_u5 p_u6 p_u7 p_r p_b4 p_b3 p_b2 p_b1 p_b0 p_d
++ n_s n_u1 n_u2 n_u3 n_u4 n_u5 n_u6 n_u7 n_r n_b4 n_b3 n_b2 n_b1 n_b0 n_d cdac_array
+CW_TOP_P top_p VSS 30f
+CW_TOP_N top_n VSS 30f
+
+XTP top_p t8 trk_e VDD VSS top_switch
+XTN top_n t8 trk_e VDD VSS top_switch
+
+* input switches, Ron x C about 30 ps at ss_cold
+XSP_S   vinp p_s   boot_p trk_b VDD VSS sample_switch wn=16.8u wp=8.4u
+XSN_S   vinn n_s   boot_n trk_b VDD VSS sample_switch wn=16.8u wp=8.4u
+XSP_U1  vinp p_u1  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U1  vinn n_u1  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U2  vinp p_u2  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U2  vinn n_u2  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U3  vinp p_u3  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U3  vinn n_u3  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U4  vinp p_u4  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U4  vinn n_u4  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U5  vinp p_u5  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U5  vinn n_u5  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U6  vinp p_u6  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U6  vinn n_u6  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_U7  vinp p_u7  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_U7  vinn n_u7  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_R   vinp p_r   boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSN_R   vinn n_r   boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
+XSP_B4  vinp p_b4  boot_p trk_b VDD VSS sample_switch wn=1.2u wp=0.6u
+XSN_B4  vinn n_b4  boot_n trk_b VDD VSS sample_switch wn=1.2u wp=0.6u
+XSP_B3  vinp p_b3  boot_p trk_b VDD VSS sample_switch wn=0.6u wp=0.3u
+XSN_B3  vinn n_b3  boot_n trk_b VDD VSS sample_switch wn=0.6u wp=0.3u
+XSP_B2  vinp p_b2  boot_p trk_b VDD VSS sample_switch wn=0.3u wp=0.15u
+XSN_B2  vinn n_b2  boot_n trk_b VDD VSS sample_switch wn=0.3u wp=0.15u
+XSP_B1  vinp p_b1  boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+XSN_B1  vinn n_b1  boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+XSP_B0  vinp p_b0  boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+XSN_B0  vinn n_b0  boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+XSP_D   vinp p_d   boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+XSN_D   vinn n_d   boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
+
+* bottom-plate drivers, legs scaled from one 32 Cu group
+XDP_S   p_s   sign_ready sign VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18.2u wn=4.55u wm=5.25u
+XDN_S   n_s   sign_ready sign_b VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18.2u wn=4.55u wm=5.25u
+XDP_U1  p_u1  ready1 therm1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U1  n_u1  ready1 outb1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U2  p_u2  ready2 therm2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U2  n_u2  ready2 outb2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U3  p_u3  ready3 therm3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U3  n_u3  ready3 outb3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U4  p_u4  ready4 therm4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U4  n_u4  ready4 outb4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U5  p_u5  ready5 therm5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U5  n_u5  ready5 outb5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U6  p_u6  ready6 therm6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U6  n_u6  ready6 outb6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_U7  p_u7  ready7 therm7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_U7  n_u7  ready7 outb7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_R   p_r   en5 up5 prep vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDN_R   n_r   en5 upb5 prep vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
+XDP_B4  p_b4  en4 up4 prep vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u wn=0.325u wm=0.375u
+XDN_B4  n_b4  en4 upb4 prep vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u wn=0.325u wm=0.375u
+XDP_B3  p_b3  en3 up3 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.65u wn=0.163u wm=0.188u
+XDN_B3  n_b3  en3 upb3 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.65u wn=0.163u wm=0.188u
+XDP_B2  p_b2  en2 up2 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.325u wn=0.15u wm=0.15u
+XDN_B2  n_b2  en2 upb2 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.325u wn=0.15u wm=0.15u
+XDP_B1  p_b1  en1 up1 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.163u wn=0.15u wm=0.15u
+XDN_B1  n_b1  en1 upb1 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.163u wn=0.15u wm=0.15u
+XDP_B0  p_b0  en0 up0 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
+XDN_B0  n_b0  en0 upb0 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
+XDP_D   p_d   VSS VSS prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
+XDN_D   n_d   VSS VSS prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
+
+* ===========================================================================
+* Folding flash
+* ===========================================================================
+XSIGN vinp vinn boot_p boot_n trk_b trk_e prep t16 t8 sclk sign sign_b sign_ready VDD VSS sign_comparator
+CW_SEL_H sign   VSS 40f
+CW_SEL_L sign_b VSS 40f
+
+XF1 vinp vinn boot_p boot_n trk_b trk_e prep t17 t15 t15 t17 t8 sign sign_b prep therm1 outb1 ready1 VDD VSS flash_comparator
+XF2 vinp vinn boot_p boot_n trk_b trk_e prep t19 t13 t13 t19 t8 sign sign_b prep therm2 outb2 ready2 VDD VSS flash_comparator
+XF3 vinp vinn boot_p boot_n trk_b trk_e prep t21 t11 t11 t21 t8 sign sign_b prep therm3 outb3 ready3 VDD VSS flash_comparator
+XF4 vinp vinn boot_p boot_n trk_b trk_e prep t23 t9 t9 t23 t8 sign sign_b prep therm4 outb4 ready4 VDD VSS flash_comparator
+XF5 vinp vinn boot_p boot_n trk_b trk_e prep t25 t7 t7 t25 t8 sign sign_b prep therm5 outb5 ready5 VDD VSS flash_comparator
+XF6 vinp vinn boot_p boot_n trk_b trk_e prep t27 t5 t5 t27 t8 sign sign_b prep therm6 outb6 ready6 VDD VSS flash_comparator
+XF7 vinp vinn boot_p boot_n trk_b trk_e prep t29 t3 t3 t29 t8 sign sign_b prep therm7 outb7 ready7 VDD VSS flash_comparator
+
+* ===========================================================================
+* SAR comparator
+* ===========================================================================
+* outp is high when top_p is higher, that is when the input is below the DAC
+XSAR top_p top_n sarclk pre_en cmp_n cmp_p cmp_ready ibias VDD VSS sar_comparator
+
+.ends logfoldsar_core

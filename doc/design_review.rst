@@ -1,0 +1,95 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings of the plan review and their tests
+.. ---------------------------------------------------------------------------
+
+=====================================
+logfoldsar design review: findings
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed by reading it against the requirements, once for
+ordinary operation, once for limits and mode changes and once for the
+budgets. The table below lists every finding with its failing case, its
+severity, the fix taken into the plan and the test or run that covers it.
+A second reading of the plan added R1 to R3. Where the covering test is
+not built yet, the finding stands in ``signoff/pending`` under the key
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ss, 1.08 V, -20 C, zero input: a plain TG at 0.45 V has neither
+       device on, so the S plate settles with Ron x C near 2 ns and
+       tracking distortion reaches about -46 dBc.
+     - blocks the specification
+     - Headroom rule: bootstrapped input NMOS, VCM legs with a boosted
+       gate, top plates reset to VTOP of about 0.225 V, mid-rail
+       reference switches bootstrapped or sized at ss_cold.
+     - ``make sampler`` (Ron over 0 to 0.9 V and tracking HD3 at ss_cold
+       and ss_hot, recorded in ``doc/records.rst``); the ``conversion``
+       bench at every corner.
+   * - F2
+     - ss_cold, PMOS preamplifier gates at 0.45 V: threshold, overdrive
+       and tail need 1.22 V of a 1.08 V supply, so the tail leaves
+       saturation.
+     - blocks the specification
+     - Every comparator works at VTOP. The preamplifier is static and on
+       only in the flash and SAR phases.
+     - ``sar_noise`` prints ``tail_headroom_mv`` at every corner;
+       ``conversion`` prints ``sign_to_flash_ns`` at every corner.
+   * - F3
+     - The SAR cycle moving on the rising edge lets the next decision
+       into the previous bit latch at ff, an error of 33 to 65 LSB.
+     - blocks the specification
+     - The cycle moves on the falling edge. Latch k is open while its
+       cycle, CLK and the comparator's ready are high.
+     - ``tests/test_ctrl.py::test_ready_with_no_delay`` (ready with no
+       delay after the edge); ``conversion`` at ff_hot.
+   * - F4
+     - The ladder's current through shared references shortens the CDAC
+       span by 0.17 %, 0.7 LSB at +T7, and S switching moves comparator
+       4's threshold by 3 mV.
+     - costs margin
+     - LADP and LADN are separate pins with their own 10 Ohm. Ideal
+       codes use the 0.9 V bench reference.
+     - ``conversion`` holds +T7 plus and minus 4.3 LSB; ``threshold`` at
+       every corner.
+   * - F5
+     - RED set for every input beyond 480 LSB with a perfect flash, and
+       missed for -10 LSB decided with a wrong sign.
+     - costs margin
+     - RED compares the SAR part with the nominal interval of the flash
+       state.
+     - ``tests/test_ctrl.py`` (-FS, +FS, +500 LSB, a forced sign error
+       and a missed c1); ``tests/test_codes.py``.
+   * - F6
+     - 30 runs of 15 thresholds count at 3.84 sigma, and the SAR
+       comparator's offset uses the same range: 55 mV of 56.25 mV.
+     - costs margin
+     - Flash offset target 6 mV sigma, SAR comparator offset at most
+       2.5 mV sigma, counted together in each run.
+     - ``flash_mc`` rows ``flash_in_range`` and ``flash_offset_sigma``
+       at ss_cold.
+   * - F7
+     - At the 0.6 mV comparator limit the SNDR total gives 55.5 dB, so
+       the 56 dB stretch is lost.
+     - costs margin
+     - Comparator noise target 0.40 mV.
+     - ``model_sndr`` and ``model_sndr_stretch`` (pending: the model is
+       not built yet); ``sar_noise`` at every corner.
+   * - F8
+     - The CPU plan reaches 35 to 49 minutes of CI on 8 cores.
+     - costs margin
+     - The circuit fault that moves the model is aimed at
+       ``model_sndr``, the tester bisection is bracketed within 6 mV of
+       the comparator-alone threshold.
+     - CI time and each bench's CPU time recorded in the README.
