@@ -15,7 +15,6 @@ from measure import codes, spice  # noqa: E402
 COSIM = ROOT / "build" / "cosim" / "logfoldsar_cosim.so"
 CORE = ROOT / "circuits" / "logfoldsar_core.sp"
 
-TAP = 0.9 / 32
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 RESET_RELEASE = 2e-9
@@ -95,17 +94,12 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         "adac [" + " ".join("d_" + n for n in TO_CORE) + "] [" + " ".join(TO_CORE) + "] to_core",
         f".model to_core dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=0.1n t_fall=0.1n)",
         "",
-        "* The operating point of the bootstraps and latches does not converge,",
-        "* so the run starts from these nodes with uic.  Everything else settles",
-        "* in the reset clocks ahead of the conversion.",
-        ".ic " + " ".join(f"v(xcore.t{k})={k * TAP:.6g}" for k in range(3, 30)),
-        ".ic v(vrefp)={vrefp} v(vrefn)=0 v(vcm)={vcm} v(ladp)={vrefp} v(ladn)=0",
-        f".ic v(xcore.top_p)={8 * TAP:.6g} v(xcore.top_n)={8 * TAP:.6g}",
-        f".ic v(vinp)={{vcm + {vin_v / 2:.9g}}} v(vinn)={{vcm - {vin_v / 2:.9g}}}",
-        "",
+        "* 10 GOhm from every node to ground lets the operating point of the",
+        "* floating plates, bootstraps and latches converge.",
+        ".option rshunt=1e10",
         ".option method=gear reltol=1e-4",
         save,
-        f".tran 50p {stop_s:.4g} uic",
+        f".tran 50p {stop_s:.4g}",
         "",
         ".control",
         "set wr_singlescale",

@@ -13,7 +13,7 @@ from channel import codes, spice  # noqa: E402
 from measure import bisect  # noqa: E402
 
 BRACKET_MV = 6.0
-STEPS = 7
+STEPS = 6
 
 # frame order after TSYNC: SIGN, THERM[7], ..., THERM[1], RED
 FRAME_BIT = {"sign": 0, **{f"therm{j}": 8 - j for j in range(1, 8)}, "red": 8}
@@ -55,8 +55,13 @@ def main():
         step[0] += 1
         return decision
 
-    # a bracket end reached raises, which fails the row
-    tester_mv, _ = bisect.bisect(decide, alone_mv - BRACKET_MV, alone_mv + BRACKET_MV, STEPS)
+    # THERM[4] is 0 below the threshold.  The bracket ends are simulated
+    # only when the search reaches one, and then a wrong end raises, which
+    # fails the row.
+    thresholds, _, _ = bisect.bisect_all(
+        lambda values: [decide(float(value)) for value in values],
+        [alone_mv - BRACKET_MV], [alone_mv + BRACKET_MV], STEPS, expect=(False, True))
+    tester_mv = float(thresholds[0])
 
     print(f"tester_threshold_mv = {tester_mv:.4f}")
     print(f"delta_mv = {abs(tester_mv - alone_mv):.4f}")

@@ -4,7 +4,7 @@
 * Junction areas: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u), one finger.
 
 .subckt clock_gate clk track flash sar up5 up4 up3 up2 up1 up0
-+ trk_e trk trk_b prep sclk sarclk pre_en upb5 upb4 upb3 upb2 upb1 upb0 VDD VSS
++ trk_e trk trk_b prep sclk sarclk pre_en dac_mid upb5 upb4 upb3 upb2 upb1 upb0 VDD VSS
 
 * ===========================================================================
 * Track: trk_e to the top switches, then trk to the input switches
@@ -75,6 +75,17 @@ XM37 em    flash VDD VDD sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.6
 XM38 en    sar   em  VDD sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM39 pre_en en   VSS VSS sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XM40 pre_en en   VDD VDD sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* ===========================================================================
+* VCM enable of the R..D drivers: the SAR phase
+* ===========================================================================
+* R..D stay floating with S and U until the flash has set them, and move to
+* VCM when the SAR phase starts.  Moved at prepare instead, they pull the
+* floating top plates below ground, and the open top switch leaks at ff_hot.
+XM53 mdb   sar   VSS VSS sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM54 mdb   sar   VDD VDD sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM55 dac_mid mdb VSS VSS sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM56 dac_mid mdb VDD VDD sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ===========================================================================
 * Complements of DAC_UP for the N-side drivers

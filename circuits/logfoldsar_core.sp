@@ -24,7 +24,7 @@ XLAD ladp ladn t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 * Clock gating
 * ===========================================================================
 XCG clk track flash sar up5 up4 up3 up2 up1 up0
-+ trk_e trk trk_b prep sclk sarclk pre_en upb5 upb4 upb3 upb2 upb1 upb0 VDD VSS clock_gate
++ trk_e trk trk_b prep sclk sarclk pre_en dac_mid upb5 upb4 upb3 upb2 upb1 upb0 VDD VSS clock_gate
 
 CW_TRK_E trk_e VSS 100f
 CW_TRK_B trk_b VSS 100f
@@ -52,31 +52,31 @@ CW_TOP_N top_n VSS 30f
 XTP top_p t8 trk_e VDD VSS top_switch
 XTN top_n t8 trk_e VDD VSS top_switch
 
-* input switches, Ron x C about 30 ps at ss_cold
-XSP_S   vinp p_s   boot_p trk_b VDD VSS sample_switch wn=16.8u wp=8.4u
-XSN_S   vinn n_s   boot_n trk_b VDD VSS sample_switch wn=16.8u wp=8.4u
-XSP_U1  vinp p_u1  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U1  vinn n_u1  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U2  vinp p_u2  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U2  vinn n_u2  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U3  vinp p_u3  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U3  vinn n_u3  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U4  vinp p_u4  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U4  vinn n_u4  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U5  vinp p_u5  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U5  vinn n_u5  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U6  vinp p_u6  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U6  vinn n_u6  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_U7  vinp p_u7  boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_U7  vinn n_u7  boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_R   vinp p_r   boot_p trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSN_R   vinn n_r   boot_n trk_b VDD VSS sample_switch wn=2.4u wp=1.2u
-XSP_B4  vinp p_b4  boot_p trk_b VDD VSS sample_switch wn=1.2u wp=0.6u
-XSN_B4  vinn n_b4  boot_n trk_b VDD VSS sample_switch wn=1.2u wp=0.6u
-XSP_B3  vinp p_b3  boot_p trk_b VDD VSS sample_switch wn=0.6u wp=0.3u
-XSN_B3  vinn n_b3  boot_n trk_b VDD VSS sample_switch wn=0.6u wp=0.3u
-XSP_B2  vinp p_b2  boot_p trk_b VDD VSS sample_switch wn=0.3u wp=0.15u
-XSN_B2  vinn n_b2  boot_n trk_b VDD VSS sample_switch wn=0.3u wp=0.15u
+* input switches, Ron x C 25 to 30 ps at ss_cold
+XSP_S   vinp p_s   boot_p trk_b VDD VSS sample_switch wn=14u   wp=14u
+XSN_S   vinn n_s   boot_n trk_b VDD VSS sample_switch wn=14u   wp=14u
+XSP_U1  vinp p_u1  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U1  vinn n_u1  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U2  vinp p_u2  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U2  vinn n_u2  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U3  vinp p_u3  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U3  vinn n_u3  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U4  vinp p_u4  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U4  vinn n_u4  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U5  vinp p_u5  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U5  vinn n_u5  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U6  vinp p_u6  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U6  vinn n_u6  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_U7  vinp p_u7  boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_U7  vinn n_u7  boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_R   vinp p_r   boot_p trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSN_R   vinn n_r   boot_n trk_b VDD VSS sample_switch wn=2.4u  wp=2.4u
+XSP_B4  vinp p_b4  boot_p trk_b VDD VSS sample_switch wn=1.2u  wp=1.2u
+XSN_B4  vinn n_b4  boot_n trk_b VDD VSS sample_switch wn=1.2u  wp=1.2u
+XSP_B3  vinp p_b3  boot_p trk_b VDD VSS sample_switch wn=0.6u  wp=0.6u
+XSN_B3  vinn n_b3  boot_n trk_b VDD VSS sample_switch wn=0.6u  wp=0.6u
+XSP_B2  vinp p_b2  boot_p trk_b VDD VSS sample_switch wn=0.3u  wp=0.3u
+XSN_B2  vinn n_b2  boot_n trk_b VDD VSS sample_switch wn=0.3u  wp=0.3u
 XSP_B1  vinp p_b1  boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSN_B1  vinn n_b1  boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSP_B0  vinp p_b0  boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
@@ -84,52 +84,55 @@ XSN_B0  vinn n_b0  boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSP_D   vinp p_d   boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSN_D   vinn n_d   boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 
-* bottom-plate drivers, legs scaled from one 32 Cu group
-XDP_S   p_s   sign_ready sign VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18.2u wn=4.55u wm=5.25u
-XDN_S   n_s   sign_ready sign_b VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18.2u wn=4.55u wm=5.25u
-XDP_U1  p_u1  ready1 therm1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U1  n_u1  ready1 outb1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U2  p_u2  ready2 therm2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U2  n_u2  ready2 outb2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U3  p_u3  ready3 therm3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U3  n_u3  ready3 outb3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U4  p_u4  ready4 therm4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U4  n_u4  ready4 outb4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U5  p_u5  ready5 therm5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U5  n_u5  ready5 outb5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U6  p_u6  ready6 therm6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U6  n_u6  ready6 outb6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_U7  p_u7  ready7 therm7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_U7  n_u7  ready7 outb7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_R   p_r   en5 up5 prep vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDN_R   n_r   en5 upb5 prep vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u wn=0.65u wm=0.75u
-XDP_B4  p_b4  en4 up4 prep vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u wn=0.325u wm=0.375u
-XDN_B4  n_b4  en4 upb4 prep vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u wn=0.325u wm=0.375u
-XDP_B3  p_b3  en3 up3 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.65u wn=0.163u wm=0.188u
-XDN_B3  n_b3  en3 upb3 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.65u wn=0.163u wm=0.188u
-XDP_B2  p_b2  en2 up2 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.325u wn=0.15u wm=0.15u
-XDN_B2  n_b2  en2 upb2 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.325u wn=0.15u wm=0.15u
-XDP_B1  p_b1  en1 up1 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.163u wn=0.15u wm=0.15u
-XDN_B1  n_b1  en1 upb1 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.163u wn=0.15u wm=0.15u
-XDP_B0  p_b0  en0 up0 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
-XDN_B0  n_b0  en0 upb0 prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
-XDP_D   p_d   VSS VSS prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
-XDN_D   n_d   VSS VSS prep vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u
+* bottom-plate drivers: Ron x C near 120 ps at ss_hot.  S and U never
+* take VCM, so their VCM legs are minimum width.
+XDP_S   p_s   sign_ready sign VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18u   wn=4.5u  wm=0.3u  wd=2u
+XDN_S   n_s   sign_ready sign_b VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18u   wn=4.5u  wm=0.3u  wd=2u
+XDP_U1  p_u1  ready1 therm1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U1  n_u1  ready1 outb1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U2  p_u2  ready2 therm2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U2  n_u2  ready2 outb2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U3  p_u3  ready3 therm3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U3  n_u3  ready3 outb3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U4  p_u4  ready4 therm4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U4  n_u4  ready4 outb4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U5  p_u5  ready5 therm5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U5  n_u5  ready5 outb5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U6  p_u6  ready6 therm6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U6  n_u6  ready6 outb6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_U7  p_u7  ready7 therm7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDN_U7  n_u7  ready7 outb7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
+XDP_R   p_r   en5 up5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
+XDN_R   n_r   en5 upb5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
+XDP_B4  p_b4  en4 up4 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
+XDN_B4  n_b4  en4 upb4 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
+XDP_B3  p_b3  en3 up3 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
+XDN_B3  n_b3  en3 upb3 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
+XDP_B2  p_b2  en2 up2 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
+XDN_B2  n_b2  en2 upb2 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
+XDP_B1  p_b1  en1 up1 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_B1  n_b1  en1 upb1 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDP_B0  p_b0  en0 up0 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_B0  n_b0  en0 upb0 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDP_D   p_d   VSS VSS dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_D   n_d   VSS VSS dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
 
 * ===========================================================================
 * Folding flash
 * ===========================================================================
-XSIGN vinp vinn boot_p boot_n trk_b trk_e prep t16 t8 sclk sign sign_b sign_ready VDD VSS sign_comparator
-CW_SEL_H sign   VSS 40f
-CW_SEL_L sign_b VSS 40f
+* sel_h and sel_l pulse with sclk; the held decision drives S and SIGN
+XSIGN vinp vinn boot_p boot_n trk_b trk_e prep t16 t8 sclk prep sel_h sel_l sel_ready
++ sign sign_b sign_ready VDD VSS sign_comparator
+CW_SEL_H sel_h  VSS 40f
+CW_SEL_L sel_l  VSS 40f
 
-XF1 vinp vinn boot_p boot_n trk_b trk_e prep t17 t15 t15 t17 t8 sign sign_b prep therm1 outb1 ready1 VDD VSS flash_comparator
-XF2 vinp vinn boot_p boot_n trk_b trk_e prep t19 t13 t13 t19 t8 sign sign_b prep therm2 outb2 ready2 VDD VSS flash_comparator
-XF3 vinp vinn boot_p boot_n trk_b trk_e prep t21 t11 t11 t21 t8 sign sign_b prep therm3 outb3 ready3 VDD VSS flash_comparator
-XF4 vinp vinn boot_p boot_n trk_b trk_e prep t23 t9 t9 t23 t8 sign sign_b prep therm4 outb4 ready4 VDD VSS flash_comparator
-XF5 vinp vinn boot_p boot_n trk_b trk_e prep t25 t7 t7 t25 t8 sign sign_b prep therm5 outb5 ready5 VDD VSS flash_comparator
-XF6 vinp vinn boot_p boot_n trk_b trk_e prep t27 t5 t5 t27 t8 sign sign_b prep therm6 outb6 ready6 VDD VSS flash_comparator
-XF7 vinp vinn boot_p boot_n trk_b trk_e prep t29 t3 t3 t29 t8 sign sign_b prep therm7 outb7 ready7 VDD VSS flash_comparator
+XF1 vinp vinn boot_p boot_n trk_b trk_e prep t17 t15 t15 t17 t8 sel_h sel_l prep therm1 outb1 ready1 VDD VSS flash_comparator
+XF2 vinp vinn boot_p boot_n trk_b trk_e prep t19 t13 t13 t19 t8 sel_h sel_l prep therm2 outb2 ready2 VDD VSS flash_comparator
+XF3 vinp vinn boot_p boot_n trk_b trk_e prep t21 t11 t11 t21 t8 sel_h sel_l prep therm3 outb3 ready3 VDD VSS flash_comparator
+XF4 vinp vinn boot_p boot_n trk_b trk_e prep t23 t9 t9 t23 t8 sel_h sel_l prep therm4 outb4 ready4 VDD VSS flash_comparator
+XF5 vinp vinn boot_p boot_n trk_b trk_e prep t25 t7 t7 t25 t8 sel_h sel_l prep therm5 outb5 ready5 VDD VSS flash_comparator
+XF6 vinp vinn boot_p boot_n trk_b trk_e prep t27 t5 t5 t27 t8 sel_h sel_l prep therm6 outb6 ready6 VDD VSS flash_comparator
+XF7 vinp vinn boot_p boot_n trk_b trk_e prep t29 t3 t3 t29 t8 sel_h sel_l prep therm7 outb7 ready7 VDD VSS flash_comparator
 
 * ===========================================================================
 * SAR comparator

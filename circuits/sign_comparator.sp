@@ -1,0 +1,172 @@
+* ----------------------------------------------------------------------------
+* sign_comparator.sp   sign detector and SEL_H/SEL_L drivers
+* ----------------------------------------------------------------------------
+
+* The sampler needs no reference. During prepare the two bottom plates are
+* shorted, so each top plate moves by half the sampled difference. A weak
+* short at mid-rail (ss_cold) only lowers the gain, never flips the sign,
+* and tap 16 carries no switching charge. The ref port is kept and unused.
+.subckt sign_comparator vinp vinn boot_p boot_n trk_b trk_e prep ref vtop
++ sclk hold sign sign_b ready held held_b held_ready VDD VSS
+
+* ---- control inverters -----------------------------------------------------
+XMPB1   prep_b prep   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB1   prep_b prep   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB2   sclk_b sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB2   sclk_b sclk   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- sampler ---------------------------------------------------------------
+* 1.8u: Ron x C about 30 ps at ss_cold, as the flash samplers
+XMNIP   bp     boot_p vinp   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
++        as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMPIP   bp     trk_b  vinp   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
++        as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMNIN   bn     boot_n vinn   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
++        as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMPIN   bn     trk_b  vinn   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
++        as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* 5.6u square, about 48 fF, as the flash samplers
+XCP    tp     bp     cap_cmim w=5.6u l=5.6u
+XCN    tn     bn     cap_cmim w=5.6u l=5.6u
+XMNTP   tp     trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNTN   tn     trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- bottom plate short ----------------------------------------------------
+* 2u each: the short only has to move charge between the plates, and at
+* ss_cold it still delivers the right sign for a 20 mV input
+XMNE    bp     prep   bn     VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPE    bp     prep_b bn     VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- top plate clamp -------------------------------------------------------
+XMND1   tp     tp     tn     VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND2   tn     tn     tp     VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- input pair ------------------------------------------------------------
+XMPT    tail   sclk_b VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* keeper of about 1 uA against tail kickback, as in the flash comparator
+XMPK    tail   VSS    VDD    VDD    sg13_lv_pmos w=0.15u l=4u ng=1
++        as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 4u x 0.3u: as the flash pairs; the sign tolerates 112 mV
+XMPP    dp     tp     tail   VDD    sg13_lv_pmos w=4u l=0.3u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPN    dn     tn     tail   VDD    sg13_lv_pmos w=4u l=0.3u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ---- latch -----------------------------------------------------------------
+XMPLA   op     on     dp     VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPLB   on     op     dn     VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNLA   op     on     VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNLB   on     op     VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS1   dp     sclk_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS2   dn     sclk_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS3   op     sclk_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS4   on     sclk_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ---- output buffers --------------------------------------------------------
+* sign and sign_b each drive seven flash tails (about 7 fF each) and 40 fF
+* of wiring. 6u/3u switches 90 fF in about 60 ps at ss_cold.
+XMPAP   sp_b   op     VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNAP   sp_b   op     VSS    VSS    sg13_lv_nmos w=0.7u l=0.13u ng=1
++        as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMPOP   sign   sp_b   VDD    VDD    sg13_lv_pmos w=6u l=0.13u ng=1
++        as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNOP   sign   sp_b   VSS    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
++        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPAN   sn_b   on     VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNAN   sn_b   on     VSS    VSS    sg13_lv_nmos w=0.7u l=0.13u ng=1
++        as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMPON   sign_b sn_b   VDD    VDD    sg13_lv_pmos w=6u l=0.13u ng=1
++        as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNON   sign_b sn_b   VSS    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
++        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* ---- ready -----------------------------------------------------------------
+XMPR1   ready  sp_b   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR2   ready  sn_b   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR1   ready  sp_b   mr     VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR2   mr     sn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- hold latch ------------------------------------------------------------
+* The decision is kept for the S capacitor's drivers and the controller
+* until hold falls at the next track, because sign and sign_b return low
+* with sclk and would leave the S plates floating through the SAR phase.
+* NOR latches: held = SR(sign, hold_b), held_b = SR(sign_b, hold_b).
+XMPH0   hold_b hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPH2   held   qp_b   hp1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH1   held   hold_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH2   held   qp_b   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH3   hp2    sign   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPH4   qp_b   held   hp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH3   qp_b   sign   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH4   qp_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMPH5   hp3    hold_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPH6   held_b qn_b   hp3    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH5   held_b hold_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH6   held_b qn_b   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH7   hp4    sign_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPH8   qn_b   held_b hp4    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH7   qn_b   sign_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH8   qn_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* held_ready = held OR held_b
+XMPH9   hr1    held   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPH10  hr_b   held_b hr1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH9   hr_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH10  hr_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH11  held_ready hr_b VDD  VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNH11  held_ready hr_b VSS  VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends sign_comparator
