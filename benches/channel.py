@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -118,6 +119,12 @@ def run_parallel(jobs, workers=None):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(function) for name, function in jobs}
         return {name: future.result() for name, future in futures.items()}
+
+
+def report_cpu(bench):
+    """CPU seconds of the simulator processes, as a comment line of the log."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {bench}: {used.ru_utime + used.ru_stime:.0f} s of simulator CPU")
 
 
 def read_events(folder):

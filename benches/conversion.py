@@ -76,6 +76,7 @@ def main():
     print(f"error_lsb = {error}")
     print(f"analog_power_uw = {power:.2f}")
     print(f"sign_to_flash_ns = {delay:.4f}")
+    channel.report_cpu("conversion")
 
 
 if __name__ == "__main__":

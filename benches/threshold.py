@@ -65,6 +65,7 @@ def main():
 
     print(f"tester_threshold_mv = {tester_mv:.4f}")
     print(f"delta_mv = {abs(tester_mv - alone_mv):.4f}")
+    channel.report_cpu("threshold")
 
 
 if __name__ == "__main__":
