@@ -9,7 +9,7 @@ COSIM    := $(BUILD)/cosim/logfoldsar_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim test signoff ci sampler pending clean
+.PHONY: all cosim test signoff ci sampler plots pending clean
 
 all: cosim
 
@@ -55,3 +55,7 @@ sampler:
 
 clean:
 	rm -rf $(BUILD)
+
+plots: cosim
+	$(SIGNOFF) sim signoff/logfoldsar.toml conversion --corner tt
+	$(PYTHON) doc/plots/plot_conversion.py

@@ -14,6 +14,10 @@ sys.path.insert(0, str(ROOT))
 from measure import codes, spice  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim" / "logfoldsar_cosim.so"
+
+# A channel run takes about 5 CPU minutes, and CI runs many at once.  The
+# time-out only guards against a hung simulator.
+HANG_GUARD_S = 5400
 CORE = ROOT / "circuits" / "logfoldsar_core.sp"
 
 PERIOD = 4e-9

@@ -20,6 +20,7 @@ meas tran p_avg avg p_total from={start} to={stop}
 let analog_power_uw = 1e6 * p_avg
 echo "analog_power_uw = $&analog_power_uw"
 {delays}
+wrdata wave.txt v(xcore.top_p) v(xcore.top_n) v(xcore.sarclk) v(xcore.sclk)
 """
 
 
@@ -41,8 +42,10 @@ def convert(context, name, vin_v):
     start, stop = channel.START, channel.START + CONVERSION
     probes = PROBES.format(start=f"{start:.4g}", stop=f"{stop:.4g}",
                            delays=delay_lines(context["vdd"], start))
-    text = channel.deck(context, vin_v, STOP, probes=probes, title=f"conversion at {name}")
-    figures = spice.run_text(text, folder, names=("analog_power_uw",) + FLASH_DELAYS)
+    text = channel.deck(context, vin_v, STOP, probes=probes, title=f"conversion at {name}",
+                        saves=("v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.sarclk)"))
+    figures = spice.run_text(text, folder, names=("analog_power_uw",) + FLASH_DELAYS,
+                             timeout_s=channel.HANG_GUARD_S)
     figures["sign_to_flash_ns"] = max(figures[delay] for delay in FLASH_DELAYS)
 
     rows = channel.read_events(folder)

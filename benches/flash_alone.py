@@ -238,7 +238,7 @@ def header_vdd(header):
 
 
 def threshold_mv(header, netlist, workdir, vdd=None, j=4, span_mv=60.0,
-                 steps=10, boot="block", timeout_s=600):
+                 steps=10, boot="block", timeout_s=3600):
     """Positive threshold (mV) of flash comparator j on its own."""
     if vdd is None:
         vdd = header_vdd(header)
@@ -266,7 +266,7 @@ def threshold_mv(header, netlist, workdir, vdd=None, j=4, span_mv=60.0,
 
 
 def decision_ns(header, netlist, workdir, input_mv, j=4, boot="block",
-                timeout_s=600):
+                timeout_s=3600):
     """Delay (ns) from sel_h to the first output edge, both at VDD / 2."""
     volts = input_mv / 1000.0
     body = (reference_lines()

@@ -35,7 +35,7 @@ def tester_decision(context, vin_mv, step):
     stop = channel.START + (4 + FRAME_BIT[f"therm{COMPARATOR}"]) * channel.PERIOD
     text = channel.deck(context, 1e-3 * vin_mv, stop, test=True,
                         title=f"tester mode at {vin_mv:.4f} mV")
-    spice.run_text(text, folder)
+    spice.run_text(text, folder, timeout_s=channel.HANG_GUARD_S)
     return frame_bit(channel.read_events(folder), f"therm{COMPARATOR}")
 
 

@@ -29,9 +29,8 @@ simulations at the corner named.
 
 1.4 Operating point of the sampling network
    Top plates and floating bottom plates have no DC path, so gmin and
-   source stepping failed. The block benches start in track with the top
-   switches on. The channel benches start from the ladder taps, the
-   references and the top plates with ``uic``.
+   source stepping failed. The CDAC benches start in track with the top
+   switches on. The channel benches are described in 4.1.
 
 1.5 Top plate below ground at ff_hot
    With R..D moved to VCM at prepare while S and U float, the positive
@@ -76,19 +75,86 @@ simulations at the corner named.
    A 2u/1u diode ran in weak inversion and mirrored 10.8 uA for 10 uA. A
    1u/4u pair keeps the diode's Vgs near the mirror's Vds.
 
-3. Simulator traps
+3. Folding flash
+================
+
+3.1 Unselected input pair on a shared latch
+   With both input pairs on one StrongARM, the unselected pair, its gate
+   near 0 V, drew charge from the shared drains into its own floating tail
+   and moved the threshold by tens of mV. Each set now has its own
+   StrongARM, and the two share the hold latch.
+
+3.2 Drain-switch firing
+   Firing a set by switching its drains with an always-on tail lost the
+   input in the charge dump, about 45 mV of offset sigma. It was dropped.
+
+3.3 Tail kick on a weakly held bottom plate
+   A reference tap in the 0.42 to 0.66 V band left the P bottom plate
+   nearly floating at ss_cold, so the firing tail's kick landed on one side
+   and reversed decisions 6 to 56 mV from the threshold. Each bottom plate
+   now reaches its tap through a plain TG and, 0.2 ns later, through an
+   NMOS boosted VDD above the tap, so both plates of a pair see the same
+   switch. A 1 uA keeper holds each tail near the pair threshold in reset.
+
+3.4 Reference switches opened before firing
+   Opening the reference switches ahead of the decision let charge
+   injection move the floating bottom plates by up to 0.2 V. The switches
+   stay closed through the decision.
+
+3.5 Ladder too slow
+   With 12.8 kOhm the taps were still about 20 mV off 2 ns after the flash
+   bottom plates switched onto them. The ladder is 3.2 kOhm (280 uA, about
+   250 uW), which costs power against the 65 uW line of the budget but
+   keeps the channel within the 1.0 mW limit (``conversion`` at tt).
+
+3.6 VTOP decoupling on tap 8
+   With the decoupling capacitor right on tap 8 the top-plate reset charge
+   shifted every tap by 8 to 15 mV for tens of ns. VTOP is now fed from
+   tap 8 through 5 kOhm of rppd, and no flash reference uses tap 8.
+
+3.7 Sign decision lost in the SAR phase
+   The sign detector's outputs return low with its clock, which left the
+   S plates floating through the SAR phase (a 70 mV drift of the S plate
+   over 25 ns at tt) and raced the controller's capture on the same
+   falling edge. A NOR hold latch, cleared by ``hold`` at the next track,
+   now keeps the decision for the S drivers and the controller, while
+   SEL_H and SEL_L still pulse with the sign clock.
+
+3.8 Booster and delay overshoot
+   A slow inverter's output overshot the rails by 0.65 V at ff_hot through
+   its gate-drain capacitance (fixed with 10 fF on the node), and the
+   booster's low plate dipped to -0.25 V (fixed with a 3u pull-up and
+   20 fF to ground).
+
+3.9 Flash decision at ss_cold
+   Vtn + |Vtp| exceeds 1.08 V at ss_cold, so the latches regenerate in
+   weak inversion: the sign takes about 1.1 ns and a flash decision about
+   1.0 ns against 0.5 ns each in the budget. This is still open.
+
+4. Channel benches
 ==================
 
-3.1 Inline comments
+4.1 Operating point of the whole channel
+   Gmin and source stepping failed on the floating plates, the bootstraps
+   and the latches. With ``uic`` instead, the SAR preamplifier's 2 pF
+   mirror decoupling started at VDD and took about 100 ns to charge from
+   10 uA, so the preamplifier was off for the whole conversion. The
+   channel benches use ``.option rshunt=1e10`` (10 GOhm from every node to
+   ground), with which the operating point converges.
+
+5. Simulator traps
+==================
+
+5.1 Inline comments
    ``*`` after a device line is not a comment in ngspice. Inline comments
    use ``$``.
 
-3.2 Control language
+5.2 Control language
    ``>`` inside ``let`` is output redirection (``gt`` is used), ``.param``
    values are not visible inside ``.control``, ``max(a, b)`` is not a
    two-argument function, and a vector named like a node (``top_p``)
    hides ``v(top_p)`` in ``meas``.
 
-3.3 Supply current at the operating point
+5.3 Supply current at the operating point
    The SR latch settles midway at the operating point and draws 64 uA, so
    idle currents are read from a transient or from device currents.

@@ -93,3 +93,42 @@ given.
        ``model_sndr``, the tester bisection is bracketed within 6 mV of
        the comparator-alone threshold.
      - CI time and each bench's CPU time recorded in the README.
+   * - R1
+     - VINP = 0.9 V, VINN = 0, VDD = 1.32 V: comparator 7's negative set
+       moves its P bottom plate from 0.9 V to tap 3, so its top plate
+       heads for -0.59 V while the selected pair pulls the shared drain to
+       VDD. A gate oxide sees 1.7 V and the top switch junction is forward
+       biased, yet every row passes.
+     - overstress in normal use
+     - One latch a set, so an unselected pair shares no drain. An
+       antiparallel pair of diode-connected NMOS clamps the two top
+       plates of each sampler pair; it is off inside the correction range.
+     - ``flash_stress`` at every corner with the goals
+       ``max_gate_overstress_v`` at most 0 and ``min_top_plate_v`` at
+       least -0.3 V. At ff_hot the lowest top plate is -0.27 V, but a
+       gate still sees 0.16 V beyond VDD, because the bootstrap's falling
+       edge kicks a floating bottom plate between the input switch
+       opening and the reference switch closing. Open, in
+       ``signoff/pending``.
+   * - R2
+     - The SAR bit latches sit in the synthesised controller, so the path
+       from CMP_READY and CMP_P to DAC_EN and DAC_UP lies inside each SAR
+       step. A routed path of 1.0 ns at the slow corner leaves 2.1 ns for
+       settling that may need 2.5 ns, while the co-simulation assumes
+       0.2 ns and a 4 ns clock constraint shows positive slack.
+     - blocks the specification
+     - The flow constrains CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP
+       to the 0.2 ns bridge delay at the slow corner with the real output
+       load, and flow_setup_slack includes these paths.
+     - Not built yet: the flow is listed in ``signoff/pending`` with this
+       rule.
+   * - R3
+     - With capacitor weights from the schematic, a drawn S group 0.5 %
+       light moves codes by 1.1 LSB on either side of zero, which the
+       conversion row passes, and adds about 0.86 mV rms at -1 dBFS: the
+       drawn channel falls to 53.5 dB while the model reports over 56 dB.
+     - blocks the specification
+     - The model takes its weights from the extracted array and carries
+       fixed-seed unit mismatch and kT/C noise.
+     - Not built yet: the model is listed in ``signoff/pending`` with this
+       rule.
