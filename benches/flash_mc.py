@@ -77,7 +77,7 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
         "Cready_s ready_s 0 10f",
     ]
     # the sign holds only while sclk is high
-    control += _read_lines("s", "sign", "signb", alone.SCLK_NS[1] - 0.1)
+    control += alone.decision_lines("s", 1, "sign", "signb", TRACK_NS, alone.SCLK_NS[1] - 0.1)
 
     for j in range(1, 8):
         tag = f"f{j}"
@@ -101,26 +101,10 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
             "Coutn_r outn_r 0 10f",
             "Cready_r ready_r 0 10f",
         ]
-        control += _read_lines("r", "outp", "outn", alone.SCLK_NS[1] - 0.1)
+        control += alone.decision_lines("r", 1, "outp", "outn", TRACK_NS, alone.SCLK_NS[1] - 0.1)
 
     stop = alone.sample_ns(1, TRACK_NS) + alone.READ_NS + 0.2
     return alone.deck(header, netlist, body, control, stop, OPTIONS)
-
-
-def _read_lines(tag, out, out_b, at_ns):
-    lines = []
-    time = alone.sample_ns(0, TRACK_NS) + at_ns
-    for net in (out, out_b):
-        name = f"{net}_{tag}_0"
-        lines += [
-            f"let {name} = -9",
-            f"meas tran {name} find v({net}_{tag}) at={time:.3f}n",
-            f"if {name} < -1",
-            "  quit 1",
-            "end",
-            f'echo "{name} = $&{name}"',
-        ]
-    return lines
 
 
 def read_decisions(figures, names, vdd):

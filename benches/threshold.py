@@ -21,10 +21,10 @@ COMPARATOR = 4
 
 
 def frame_bit(rows, name):
-    # bit i leaves on the falling edge in clock 2 + i and is sampled on
-    # the rising edge that ends that clock
-    sample = channel.START + (3 + FRAME_BIT[name]) * channel.PERIOD
-    sync = codes.value_at(rows, "tsync", channel.START + 3 * channel.PERIOD)
+    # bit i leaves on the rising edge that ends clock 2 + i and is read
+    # on the falling edge after it
+    sample = channel.START + (3 + FRAME_BIT[name] + 0.5) * channel.PERIOD
+    sync = codes.value_at(rows, "tsync", channel.START + 3.5 * channel.PERIOD)
     if sync != 1:
         raise spice.SpiceError("TSYNC is not high with the first frame bit")
     return codes.value_at(rows, "tdo", sample)

@@ -82,8 +82,7 @@ XMNS4   on     sclk_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- output buffers --------------------------------------------------------
-* sign and sign_b each drive seven flash tails (about 7 fF each) and 40 fF
-* of wiring. 6u/3u switches 90 fF in about 60 ps at ss_cold.
+* sign and sign_b set the hold latch.
 XMPAP   sp_b   op     VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNAP   sp_b   op     VSS    VSS    sg13_lv_nmos w=0.7u l=0.13u ng=1
@@ -112,23 +111,27 @@ XMNR2   mr     sn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- hold latch ------------------------------------------------------------
-* The decision is kept for the S capacitor's drivers and the controller
-* until hold falls at the next track, because sign and sign_b return low
-* with sclk and would leave the S plates floating through the SAR phase.
+* The decision is held until hold falls at the next track.  The held nets
+* fire the seven flash comparators and drive the S capacitor and the
+* controller.  Fired from the raw outputs, which return low with sclk, the
+* flash comparators at ss_cold lost a late sign decision before they had
+* decided, and the S plates floated through the SAR phase.
 * NOR latches: held = SR(sign, hold_b), held_b = SR(sign_b, hold_b).
+* 4u series PMOS: each held net carries seven sel inverters, the S drivers
+* and about 60 fF of wiring.
 XMPH0   hold_b hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPH2   held   qp_b   hp1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH1   held   hold_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNH2   held   qp_b   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPH2   held   qp_b   hp1    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNH1   held   hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH2   held   qp_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPH3   hp2    sign   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPH4   qp_b   held   hp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
@@ -138,14 +141,14 @@ XMNH3   qp_b   sign   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNH4   qp_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMPH5   hp3    hold_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPH6   held_b qn_b   hp3    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH5   held_b hold_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNH6   held_b qn_b   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH5   hp3    hold_b VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPH6   held_b qn_b   hp3    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNH5   held_b hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH6   held_b qn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPH7   hp4    sign_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPH8   qn_b   held_b hp4    VDD    sg13_lv_pmos w=2u l=0.13u ng=1

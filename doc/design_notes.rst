@@ -117,8 +117,7 @@ simulations at the corner named.
    S plates floating through the SAR phase (a 70 mV drift of the S plate
    over 25 ns at tt) and raced the controller's capture on the same
    falling edge. A NOR hold latch, cleared by ``hold`` at the next track,
-   now keeps the decision for the S drivers and the controller, while
-   SEL_H and SEL_L still pulse with the sign clock.
+   now keeps the decision for the S drivers and the controller.
 
 3.8 Booster and delay overshoot
    A slow inverter's output overshot the rails by 0.65 V at ff_hot through
@@ -130,6 +129,17 @@ simulations at the corner named.
    Vtn + |Vtp| exceeds 1.08 V at ss_cold, so the latches regenerate in
    weak inversion: the sign takes about 1.1 ns and a flash decision about
    1.0 ns against 0.5 ns each in the budget. This is still open.
+
+3.10 Late flash decisions at ss_cold
+   With SEL_H and SEL_L taken from the sign detector's own outputs, which
+   fall with the sign clock at 10 ns, the flash comparators were reset
+   before a late sign had let them decide: the input at -4.3 LSB converted
+   192 LSB low at ss_cold (``conversion``, first full run). SEL_H and SEL_L
+   are now the held decision. The sign to flash delay then reached 2.9 ns
+   at ss_cold, past the falling edge at 10 ns on which the controller read
+   the flash, and four inputs lost 64 to 448 LSB. The controller now reads
+   the flash on the rising edge at 12 ns that starts the SAR phase, and the
+   tester frame moves on rising edges.
 
 4. Channel benches
 ==================

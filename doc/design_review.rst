@@ -103,13 +103,13 @@ given.
      - One latch a set, so an unselected pair shares no drain. An
        antiparallel pair of diode-connected NMOS clamps the two top
        plates of each sampler pair; it is off inside the correction range.
-     - ``flash_stress`` at every corner with the goals
-       ``max_gate_overstress_v`` at most 0 and ``min_top_plate_v`` at
-       least -0.3 V. At ff_hot the lowest top plate is -0.27 V, but a
-       gate still sees 0.16 V beyond VDD, because the bootstrap's falling
-       edge kicks a floating bottom plate between the input switch
-       opening and the reference switch closing. Open, in
-       ``signoff/pending``.
+     - ``flash_stress`` at every corner, rows ``flash_overstress`` (no
+       gate voltage beyond VDD) and ``flash_top_plate`` (no top plate
+       below -0.3 V) of the project's configuration. Both are still
+       missed: a gate sees up to 0.19 V beyond VDD (tt) and a top plate
+       falls to -0.37 V (ss_cold), because the bootstrap's falling edge
+       kicks a floating bottom plate between the input switch opening and
+       the reference switch closing. Open, in ``signoff/pending``.
    * - R2
      - The SAR bit latches sit in the synthesised controller, so the path
        from CMP_READY and CMP_P to DAC_EN and DAC_UP lies inside each SAR

@@ -122,12 +122,15 @@ module logfoldsar_ctrl (
     end
 
     // -----------------------------------------------------------------------
-    // Flash capture, falling edge after the flash clock
+    // Flash capture, rising edge of the first SAR clock
     // -----------------------------------------------------------------------
+    // The flash latches hold their decision until the next track.  They are
+    // read on the rising edge that starts the SAR phase, because at ss_cold
+    // the sign and the flash together take longer than half a clock.
     logic       sign_q;
     logic [7:1] therm_q;
 
-    always_ff @(negedge CLK or posedge reset)
+    always_ff @(posedge CLK or posedge reset)
         if (reset) begin
             sign_q  <= 1'b0;
             therm_q <= 7'd0;
@@ -173,7 +176,7 @@ module logfoldsar_ctrl (
     logic       red;
     logic       frame_load;
 
-    assign frame_load = tester && (count == 4'd3);
+    assign frame_load = tester && (count == 4'd2);
 
     always_ff @(negedge CLK or posedge reset)
         if (reset) begin
@@ -207,12 +210,12 @@ module logfoldsar_ctrl (
     // -----------------------------------------------------------------------
     // Tester frame: SIGN, THERM[7:1], RED on TDO
     // -----------------------------------------------------------------------
-    // The frame is loaded on the falling edge after the flash and shifted
-    // on falling edges, so a tester samples each bit on a rising edge.  The
-    // flag is cleared on the next rising edge, after it was loaded.
+    // The frame is loaded on the rising edge that ends the flash clock and
+    // shifted on rising edges, so a tester samples each bit on a falling
+    // edge.  The flag is cleared as it is loaded.
     logic [FRAME_BITS-1:0] frame;
 
-    always_ff @(negedge CLK or posedge reset)
+    always_ff @(posedge CLK or posedge reset)
         if (reset) begin
             frame <= '0;
             TDO   <= 1'b0;

@@ -24,8 +24,8 @@ def main(run=RUN, target=ROOT / "doc/plots/conversion_tt.png"):
         raise SystemExit(f"no waveform at {wave}: run the conversion bench at tt first")
     data = np.loadtxt(wave)
     time_ns = 1e9 * data[:, 0]
-    difference = (data[:, 1] - data[:, 3]) / LSB
-    sar_clock = data[:, 5]
+    difference = (data[:, 1] - data[:, 2]) / LSB
+    sar_clock = data[:, 3]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})

@@ -97,7 +97,7 @@ module ctrl_tb;
     task automatic tester_frame(output logic [8:0] bits);
         @(posedge TSYNC);
         for (int i = 8; i >= 0; i--) begin
-            @(posedge CLK);
+            @(negedge CLK);
             bits[i] = TDO;
             if (i == 8 && TSYNC !== 1'b1) begin
                 failures++;

@@ -24,7 +24,53 @@ redundancy-use flag.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification with the figure of the
+first-cut schematic. Every figure is from a schematic simulation (the CDAC
+array is not drawn yet), and each names the run that made it.
+
+| Row | Limit | Figure (schematic) | Run | State |
+|---|---|---|---|---|
+| conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 0 LSB | `signoff sim ... conversion --corner tt` | met |
+| conversion: the same at every corner | 2 LSB | 0 LSB at tt, ss_cold and ff_hot; 0 LSB at ss_hot | the same bench at each corner; ss_hot from the full run before the last change to the flash firing | met |
+| analog_power at tt | 1000 uW | 732 uW (ladder about 250 uW) | conversion at tt | met |
+| flash_offset_sigma, comparator 4, 30 samples at ss_cold | 8 mV | 6.2 mV | `signoff run`, flash_mc | met |
+| flash_in_range, 30 samples at ss_cold | 100 % | 38 % | `signoff run`, flash_mc | met |
+| sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | `signoff run`, sar_noise | met |
+| cdac_settling at ss_hot | 2.5 ns | 1.72 ns | `signoff sim ... cdac_settle --corner ss_hot` | met on the schematic; open in `cdac` until the array is drawn |
+| tester_threshold, comparator 4 | 3 mV | more than 4.5 mV at tt | `signoff sim ... threshold --corner tt` | open |
+| model_sndr, model_sndr_stretch, model_agreement | 54 dB, 56 dB, 2 LSB | none | model not built | open |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | none | controller bench and flow not built | open |
+| flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | `signoff sim ... flash_stress` at each corner | open |
+| flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | the same | open |
+
+Rows marked open stand in `signoff/pending` with their reason, together with
+the parts that are not built yet: the real-number model, the controller's
+bench around it and its OpenROAD flow, the drawn CDAC array and three of the
+four planted faults. The comparator noise is an estimate from .noise,
+because ngspice has no periodic noise analysis.
+
+The CPU time of each bench at tt, from the same run, is given below.
+
+| Bench | CPU at tt | Note |
+|---|---|---|
+| conversion | 40 to 55 min | eight channel transients of about 5 min each, run in parallel |
+| threshold | about 25 min | comparator alone, then up to eight tester-mode transients in sequence |
+| flash_mc | about 2.7 min a sample | run at ss_cold only, 30 samples |
+| cdac_settle | about 1.5 min | |
+| sampler | about 20 s | `make sampler` only |
+| flash_stress | about 20 s | |
+| sar_noise | under 1 s | |
+
+A whole CI run (`.ci/run` on a fresh clone) took CI_TIME on the 8-core
+machine, above the 30-minute aim, because every channel transient runs at
+four corners.
+
+The plot below shows the top-plate difference through the conversion of
++4.3 LSB at tt (schematic, conversion bench at tt, `make plots`): the flash
+step at 22 ns, then seven SAR decisions that bring the difference to within
+one LSB.
+
+![Conversion at tt](doc/plots/conversion_tt.png)
 
 ## 3. Use
 
@@ -56,7 +102,50 @@ Longer runs are make targets whose results are kept in `doc/records.rst`:
 `make sampler` runs the sampler bench (Ron over 0 to 0.9 V and tracking HD3)
 at ss_cold, ss_hot and tt.
 
-## 4. Layout of the repository
+## 4. Interface
+
+The analog top level (`circuits/logfoldsar_core.sp`) has the pins below.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| VINP, VINN | in | differential input, 0 to 0.9 V each about VCM |
+| VREFP, VREFN, VCM | in | CDAC references, 0.9 V, 0 V and 0.45 V, decoupled on chip by 14 pF each |
+| LADP, LADN | in | ladder references, 0.9 V and 0 V, on their own pins |
+| IBIAS | in | 10 uA into the chip for the SAR preamplifier |
+| CLK | in | 250 MHz bench clock |
+| TRACK, FLASH, SAR | in | phases from the controller |
+| DAC_EN[5:0], DAC_UP[5:0] | in | R and B4..B0 drivers, from the controller's bit latches |
+| SIGN, THERM[7:1] | out | held flash decisions, valid from the rising edge at 12 ns to the next track |
+| CMP_P, CMP_N, CMP_READY | out | SAR comparator: input above the DAC, below it, decided |
+
+The controller (`rtl/logfoldsar_ctrl.sv`) runs a conversion in ten clocks,
+counted from the rising edge that starts it. Track ends on the falling edge
+at 6 ns, the sign detector fires on the rising edge at 8 ns and fires the
+flash, and the SAR comparator fires on the rising edges at 12 to 36 ns.
+Its cycle moves on falling edges, and bit latch k is open while its cycle,
+CLK and CMP_READY are all high. The flash is read on the rising edge at
+12 ns. Track restarts on the falling edge at 38 ns, and the corrected code
+
+    DOUT = 448 S + 64 (c1 + ... + c7) + 64 R + 32 B4 + 16 B3 + 8 B2 + 4 B1 + 2 B0 + L
+
+is registered with a one-clock DRDY strobe on the rising edge at 40 ns. In
+reset every switch is open, so the bootstraps charge before the first
+track.
+
+In tester mode (TEST high at the start of a conversion) a conversion takes
+12 clocks. The frame below leaves on TDO on the rising edges at 12 to 44 ns,
+one bit a clock, to be sampled on the falling edges, with TSYNC high during
+the first bit.
+
+| Bit | 0 | 1 to 7 | 8 |
+|---|---|---|---|
+| TDO | SIGN | THERM[7] to THERM[1] | RED |
+
+RED is set by a normal conversion whose SAR part leaves the nominal
+interval of its flash state, and cleared when it is shifted out or by
+reset.
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
