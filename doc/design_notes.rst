@@ -152,6 +152,16 @@ simulations at the corner named.
    channel benches use ``.option rshunt=1e10`` (10 GOhm from every node to
    ground), with which the operating point converges.
 
+4.2 Tester-mode threshold below the comparator-alone threshold
+   In tester mode on the whole channel, comparator 4's positive threshold
+   is 389.94 mV at tt, 5.16 mV below the 395.10 mV that the same
+   comparator gives alone, 5.34 mV at ff_hot, more than the 6 mV bracket
+   at ss_hot and 2.91 mV at ss_cold (``threshold`` in the CI run). The channel differs from the
+   alone bench in the held sign that fires the flash, the shared
+   bootstraps and input network, and the six other comparators on the
+   ladder. The cause has not been isolated yet, and the row stands in
+   ``signoff/pending``.
+
 5. Simulator traps
 ==================
 
