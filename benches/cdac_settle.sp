@@ -8,6 +8,7 @@ cdac_settle: CDAC flash step and B4 step after a real sampling phase
 .include ../circuits/top_switch.sp
 .include ../circuits/cdac_driver.sp
 .include ../circuits/cdac_array.sp
+.include ../circuits/sar_comparator.sp
 
 .param vin_diff = 0.85
 
@@ -117,9 +118,11 @@ XSND   inn nd   boot_n trk_b vdd 0 sample_switch wn=0.15u wp=0.15u
 XDAC top_p top_n ps pu1 pu2 pu3 pu4 pu5 pu6 pu7 pr pb4 pb3 pb2 pb1 pb0 pd
 + ns nu1 nu2 nu3 nu4 nu5 nu6 nu7 nr nb4 nb3 nb2 nb1 nb0 nd cdac_array
 
-* SAR comparator input, 30 fF a side until its netlist is placed here
-CCP top_p 0 30f
-CCN top_n 0 30f
+* SAR comparator as the load: preamplifier enabled, latch in reset
+VCMPEN cmp_en_s 0 pwl(0 0 7n 0 7.05n {vdd})
+XECMP  cmp_en_s cmp_en vdd 0 edge
+ICMPB  vdd cmp_ibias 10u
+XCMP   top_p top_n 0 cmp_en cmp_outp cmp_outn cmp_ready cmp_ibias vdd 0 sar_comparator
 
 XDPS   ps   en_flash vdd 0    vrefp vcm vrefn vdd 0 cdac_driver wp=18u   wn=4.5u  wm=0.3u  wd=2u
 XDPU1  pu1  en_flash vdd 0    vrefp vcm vrefn vdd 0 cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
@@ -207,10 +210,11 @@ end
 let residue_flash_lsb = final_flash/lsb
 let step_b4_lsb       = (final_b4 - final_flash)/lsb
 
-* The steps must land where the charge balance puts them. The top plates
-* carry about 20 Cu of parasitic (comparator load and switch junctions).
-* A missing group is 16 LSB or more, so larger misses abort. Smaller ones
-* are printed as residue_error_lsb.
+* The steps must land where the charge balance puts them.  The share of a
+* bottom-plate step that reaches the top plate is taken from the B4 step
+* (16 Cu); the comparator and the switch junctions leave it between 0.5
+* and 1.  A missing group is 16 LSB or more, so larger misses abort.
+* Smaller ones are printed as residue_error_lsb.
 let vin_source = v(inp_s) - v(inn_s)
 let vin_held = -10
 meas tran vin_held find vin_source at=6n
@@ -218,11 +222,14 @@ if vin_held < -5
   echo "cdac_settle: input level not measured"
   quit 1
 end
-let gain = 512/532
-let residue_error_lsb = residue_flash_lsb - gain*(448 - vin_held/lsb)
-let step_error_lsb    = step_b4_lsb - gain*16
-if abs(residue_error_lsb) > 12 or abs(step_error_lsb) > 2
-  echo "cdac_settle: wrong final value, residue off by $&residue_error_lsb LSB, B4 step off by $&step_error_lsb LSB"
+let top_share = step_b4_lsb/16
+if top_share < 0.5 or top_share > 1
+  echo "cdac_settle: B4 step of $&step_b4_lsb LSB is not a 16 Cu step"
+  quit 1
+end
+let residue_error_lsb = residue_flash_lsb - top_share*(448 - vin_held/lsb)
+if abs(residue_error_lsb) > 12
+  echo "cdac_settle: wrong final value, residue off by $&residue_error_lsb LSB"
   quit 1
 end
 
@@ -230,6 +237,7 @@ echo "t_settle_ns = $&t_settle_ns"
 echo "t_settle_flash_ns = $&t_settle_flash_ns"
 echo "t_settle_b4_ns = $&t_settle_b4_ns"
 echo "residue_flash_lsb = $&residue_flash_lsb"
+echo "top_share = $&top_share"
 echo "step_b4_lsb = $&step_b4_lsb"
 echo "residue_error_lsb = $&residue_error_lsb"
 .endc

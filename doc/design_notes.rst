@@ -42,7 +42,15 @@ simulations at the corner named.
    starts (``dac_mid`` from the clock gating), which leaves a residue
    error of 1.3 LSB at ff_hot (``cdac_settle``, schematic).
 
-1.6 First conversion after reset
+1.6 Comparator load in the settling bench
+   The first ``cdac_settle`` loaded the top plates with 30 fF standing in
+   for the SAR comparator and checked the final values against a typed
+   top-plate share of 512/532. The comparator's input pair loads each top
+   plate with about 0.27 pF, so the bench now carries the comparator
+   itself and takes the share (0.80 at ss_hot) from the B4 step. Settling
+   at ss_hot is 1.71 ns with it (``signoff sim`` at ss_hot, schematic).
+
+1.7 First conversion after reset
    The controller reset left the channel in track, so the bootstraps had
    never been precharged and the bottom plates sat near 0.2 V instead of
    VIN. The reset state now opens every switch (TRACK low), and track

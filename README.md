@@ -37,7 +37,7 @@ array is not drawn yet), and each names the run that made it.
 | flash_offset_sigma, comparator 4, 30 samples at ss_cold | 8 mV | 6.2 mV | `.ci/run` on a fresh clone | met |
 | flash_in_range, 30 samples at ss_cold | 100 % | 38 % | `.ci/run` on a fresh clone | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | `.ci/run` on a fresh clone | met |
-| cdac_settling at ss_hot | 2.5 ns | 1.72 ns | `.ci/run` on a fresh clone | met on the schematic; open in `cdac` until the array is drawn |
+| cdac_settling at ss_hot | 2.5 ns | 1.71 ns with the SAR comparator as load | `signoff sim ... cdac_settle --corner ss_hot`, after the CI run | met on the schematic; open in `cdac` until the array is drawn |
 | tester_threshold, comparator 4 | 3 mV | 5.16 mV at tt (389.94 mV in tester mode, 395.10 mV alone), 5.34 mV at ff_hot, 2.91 mV at ss_cold, outside the 6 mV bracket at ss_hot | `.ci/run` on a fresh clone | open |
 | model_sndr, model_sndr_stretch, model_agreement | 54 dB, 56 dB, 2 LSB | none | model not built | open |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | none | controller bench and flow not built | open |
