@@ -9,7 +9,7 @@ COSIM    := $(BUILD)/cosim/logfoldsar_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim test signoff ci sampler plots pending clean
+.PHONY: all cosim test signoff ci sampler crossed plots pending clean
 
 all: cosim
 
@@ -46,12 +46,19 @@ pending:
 ci: cosim test signoff pending
 
 # ===========================================================================
-# Longer runs, recorded by hand in doc/records
+# Longer runs, recorded in doc/records.rst
 # ===========================================================================
 sampler:
-	@for corner in ss_cold ss_hot tt; do \
+	@for corner in ss_cold ss_hot tt ff_hot; do \
 	    $(SIGNOFF) sim signoff/logfoldsar.toml sampler --corner $$corner; \
 	done
+
+# Block benches at the crossed corners of corners/crossed.toml
+CROSSED := ss_cold_fastrc,ff_hot_lowvdd_slowrc,ff_cold_highvdd,ss_hot_highvdd,sf_cold,fs_cold
+
+crossed: cosim
+	$(SIGNOFF) sim corners/crossed.toml sampler cdac_settle sar_noise sar_tran flash_stress \
+	    --corner $(CROSSED) --out $(BUILD)/crossed
 
 clean:
 	rm -rf $(BUILD)

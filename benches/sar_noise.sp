@@ -65,16 +65,14 @@ CRDY  ready 0 10f
 * Latch first-stage fixture
 * ----------------------------------------------------------------------
 
-* The same devices as XMP8 to XMP10 of the comparator, with the tail on
-* and the drains held at 0.3 V through noiseless loads.  The gates are
-* set to the preamplifier's output common mode after the operating point.
+* The comparator's own first stage, with the tail on and the drains held
+* at 0.3 V through noiseless loads.  The gates are set to the
+* preamplifier's output common mode after the operating point.
 VFP   fin_p 0 dc 0.33 ac 1
 VFN   fin_n 0 dc 0.33
 VFD   fload 0 0.3
 VFS   fsup  0 {vdd}
-XFT   ftail vss   fsup  fsup sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
-XFA   fd_p  fin_p ftail fsup sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p ad=4.08p ps=26.0u pd=26.0u
-XFB   fd_n  fin_n ftail fsup sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p ad=4.08p ps=26.0u pd=26.0u
+XFIX  fin_p fin_n fd_p fd_n vss fsup sar_integrator
 RFA   fd_p  fload 1k noisy=0
 RFB   fd_n  fload 1k noisy=0
 

@@ -57,9 +57,7 @@ XMN4  clk_b clk   VSS   VSS sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p  ad=1.36p  
 * first stage, integrating from VSS
 * A lower preamplifier output draws more current, so pre_n low (top_p
 * above top_n) raises int_p first and latch_p falls.
-XMP8  ltail clk_b VDD   VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p  ad=5.44p  ps=34.7u  pd=34.7u
-XMP9  int_p pre_n ltail VDD sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p  ad=4.08p  ps=26.0u  pd=26.0u   $ 1.4 mV sigma Vt each, over the preamp gain
-XMP10 int_n pre_p ltail VDD sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p  ad=4.08p  ps=26.0u  pd=26.0u
+XINT  pre_n pre_p int_p int_n clk_b VDD sar_integrator
 XMN7  int_p clk_b VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMN8  int_n clk_b VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
@@ -103,3 +101,14 @@ XMN17 outn reset_b outn_s VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 XMN18 outn_s outp  VSS    VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends sar_comparator
+
+* ----------------------------------------------------------------------
+* Latch first stage
+* ----------------------------------------------------------------------
+
+* Its own subcircuit, so that the noise bench analyses these very devices.
+.subckt sar_integrator gate_a gate_b drain_a drain_b clk_b VDD
+XMP8  ltail   clk_b  VDD   VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p  ad=5.44p  ps=34.7u  pd=34.7u
+XMP9  drain_a gate_a ltail VDD sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p  ad=4.08p  ps=26.0u  pd=26.0u   $ 1.4 mV sigma Vt each, over the preamp gain
+XMP10 drain_b gate_b ltail VDD sg13_lv_pmos w=12u l=0.2u  ng=3 as=4.08p  ad=4.08p  ps=26.0u  pd=26.0u
+.ends sar_integrator
