@@ -6,12 +6,14 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BUILD    := build
 COSIM    := $(BUILD)/cosim/logfoldsar_cosim.so
+GDS      := $(BUILD)/gds/cdac_array.gds
+KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim test signoff ci sampler plots pending clean
+.PHONY: all cosim gds test signoff ci sampler plots pending clean
 
-all: cosim
+all: cosim gds
 
 # ===========================================================================
 # Controller for d_cosim, built from source with vlnggen
@@ -26,6 +28,15 @@ $(COSIM): rtl/logfoldsar_ctrl.sv cosim/logfoldsar_cosim.v
 cosim: $(COSIM)
 
 # ===========================================================================
+# CDAC unit array, drawn with the kit's PCells
+# ===========================================================================
+$(GDS): layout/cdac_array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+	test -f $@
+
+gds: $(GDS)
+
+# ===========================================================================
 # Tests: measurement code and controller
 # ===========================================================================
 test:
@@ -34,7 +45,7 @@ test:
 # ===========================================================================
 # Sign-off of every configuration
 # ===========================================================================
-signoff: cosim
+signoff: cosim gds
 	@status=0; for config in $(CONFIGS); do \
 	    echo "=== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \

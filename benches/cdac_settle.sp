@@ -116,7 +116,7 @@ XSND   inn nd   boot_n trk_b vdd 0 sample_switch wn=0.15u wp=0.15u
 
 * ---- array and drivers -----------------------------------------------------
 XDAC top_p top_n ps pu1 pu2 pu3 pu4 pu5 pu6 pu7 pr pb4 pb3 pb2 pb1 pb0 pd
-+ ns nu1 nu2 nu3 nu4 nu5 nu6 nu7 nr nb4 nb3 nb2 nb1 nb0 nd cdac_array
++ ns nu1 nu2 nu3 nu4 nu5 nu6 nu7 nr nb4 nb3 nb2 nb1 nb0 nd 0 cdac_array
 
 * SAR comparator as the load: preamplifier enabled, latch in reset
 VCMPEN cmp_en_s 0 pwl(0 0 7n 0 7.05n {vdd})

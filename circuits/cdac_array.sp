@@ -8,7 +8,7 @@
 * and the lower plate's larger parasitic is then driven by the switches.
 .subckt cdac_array top_p top_n
 + ps pu1 pu2 pu3 pu4 pu5 pu6 pu7 pr pb4 pb3 pb2 pb1 pb0 pd ns nu1 nu2 nu3 nu4
-+ nu5 nu6 nu7 nr nb4 nb3 nb2 nb1 nb0 nd
++ nu5 nu6 nu7 nr nb4 nb3 nb2 nb1 nb0 nd vss
 
 * ---- positive side ---------------------------------------------------------
 XCPS     top_p ps   cap_cmim w=1.15u l=1.15u m=224
