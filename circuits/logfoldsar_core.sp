@@ -2,7 +2,7 @@
 * logfoldsar_core.sp  analog top of the channel
 * ---------------------------------------------------------------------------
 * Leaf blocks are included by the benches.  Wire loads (cw_*) are estimates
-* ahead of layout.
+* ahead of layout.  The CDAC array brings its own from its extracted netlist.
 
 .subckt logfoldsar_core vinp vinn vrefp vrefn vcm ladp ladn ibias clk
 + track flash sar en5 en4 en3 en2 en1 en0 up5 up4 up3 up2 up1 up0
@@ -46,8 +46,6 @@ CW_BOOT_N boot_n VSS 60f
 XARR top_p top_n
 + p_s p_u1 p_u2 p_u3 p_u4 p_u5 p_u6 p_u7 p_r p_b4 p_b3 p_b2 p_b1 p_b0 p_d
 + n_s n_u1 n_u2 n_u3 n_u4 n_u5 n_u6 n_u7 n_r n_b4 n_b3 n_b2 n_b1 n_b0 n_d VSS cdac_array
-CW_TOP_P top_p VSS 30f
-CW_TOP_N top_n VSS 30f
 
 XTP top_p t8 trk_e VDD VSS top_switch
 XTN top_n t8 trk_e VDD VSS top_switch

@@ -186,3 +186,52 @@ simulations at the corner named.
 5.3 Supply current at the operating point
    The SR latch settles midway at the operating point and draws 64 uA, so
    idle currents are read from a transient or from device currents.
+
+6. CDAC layout
+==============
+
+Figures in this section are from ``signoff run signoff/cdac.toml`` at
+ss_hot on the extracted array unless stated otherwise.
+
+6.1 Tracks of both sides side by side
+   The first drawing ran the P and N bottom-plate tracks of a row
+   interleaved under the plates, and put a VSS shield of Metal5 in every
+   gap between columns. PS then carried 920 fF of wiring (431 fF of it to
+   NS, which switches the other way), each U group about 130 fF on 69 fF of
+   MIM, and ``cdac_settle`` gave 6.03 ns. The top plates now run as one
+   TopMetal1 strip a column, over the plates and the gaps between rows
+   only, while the tracks run only under the plates and through the gaps
+   between columns. The two never cross inside the ring, so the shields
+   were dropped, and P tracks lie below the row centre and N tracks above.
+   Settling came to 2.36 ns.
+
+6.2 Binary tracks beside the S track
+   With B4 to B0 and D sharing their rows with S on the next track, PB1
+   had 38 fF of wiring to PS (4.4 fF of MIM). Each binary group now shares
+   a row with S of its own side only, the other side's row holding a U
+   group, and its track ends at its last unit. The binary tracks are on
+   Metal3 with Metal2 buses, 0.43 um from the S track.
+
+6.3 Bus pitch
+   Buses 1 um apart put 8 fF between neighbouring U buses. At a 2 um pitch
+   each U group has about 46 fF of wiring besides the 9 fF that adds to
+   its weight, and ``cdac_settle`` gives 2.29 ns.
+
+6.4 Floating substrate node
+   With no substrate tie in the cell, Magic gave the substrate its own
+   node (``untied_substrate``), so every plate's capacitance to the
+   substrate became coupling to every other net. A ptap1 at each corner,
+   stacked up to the Metal5 ring, ties it to VSS.
+
+6.5 Short end rows
+   When the strips ended at the end units' own TopMetal1 pads, the group
+   in the outermost rows (R) came out 1.41 % below its ratio, because
+   those units lack the fringe from the strip beyond their plates. The
+   strips now run 0.53 um past the end plates, for which the row pitch
+   went from 3.5 to 4.0 um to keep the TopMetal1 space to the dummy ring.
+   R is still 0.84 % low (0.27 LSB), and the rows next to it (S) a little
+   high.
+
+6.6 TopVia2 enclosure
+   The TopMetal2 stubs first started 0.55 um from the centre of the
+   TopVia2, which left 0.1 um of enclosure against the 0.5 um of TV2.d.
