@@ -67,6 +67,7 @@ sampler:
 clean:
 	rm -rf $(BUILD)
 
-plots: cosim
+plots: cosim gds
 	$(SIGNOFF) sim signoff/logfoldsar.toml conversion --corner tt
 	$(PYTHON) doc/plots/plot_conversion.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/plot_layout.py

@@ -13,7 +13,7 @@ UNIT       = "1.15u"
 COLUMNS    = 32
 ROWS       = 32
 PITCH_X    = 4.0            # TopMetal2 stubs, 2.0 wide and 2.0 apart
-PITCH_Y    = 4.0            # room for the strip ends, see below
+PITCH_Y    = 4.0            # strip end to dummy ring, TopMetal1 space
 STRIP      = 0.95           # TopMetal1 half width, encloses TopVia2
 STRIP_END  = 1.7            # strip past the centre of an end unit
 RING_IN    = 0.6            # VSS rings, from the dummy centre
@@ -21,17 +21,19 @@ RING_OUT   = 2.7
 TM1_IN     = 0.63           # the PCell's own pad edge
 TM1_OUT    = 2.18
 VIA_X      = 0.85           # via stack beside the MIM, not under it
-MAIN       = 0.975          # track offsets from the row centre,
-BINARY_Y   = 0.35           # P below and N above
+MAIN       = 0.975          # tracks: P below the row centre, N above
+BINARY_Y   = 0.35
 BUS_FIRST  = 3.8            # innermost bus, from the dummy centre
 BUS_PITCH  = 2.0
 BUS_HALF   = 0.2
 SPINE      = (3.0, 5.4)     # TopMetal2 spine, from the dummy centre
 
 LAYERS = {
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "Metal1": (8, 0),     "Via1": (19, 0),      "Metal2": (10, 0),
+    "Via2": (29, 0),      "Metal3": (30, 0),    "Via3": (49, 0),
+    "Metal4": (50, 0),    "Via4": (66, 0),      "Metal5": (67, 0),
+    "TopVia1": (125, 0),  "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),  "TopMetal2": (134, 0),
 }
 PINS = {"Metal2": 10, "Metal5": 67, "TopMetal2": 134}
 
@@ -155,7 +157,9 @@ def main():
     for row in range(-1, ROWS + 1):
         square(top, layer["TopVia1"], left - 1.5, y_of(row), 0.42)
         square(top, layer["TopVia1"], right + 1.5, y_of(row), 0.42)
-    # Substrate ties at the corners, so the substrate under the array is VSS
+
+    # Without a substrate tie Magic gives the substrate a floating node of
+    # its own, which couples every plate to every other.
     for x, y in ((left, bottom), (left, upper), (right, bottom), (right, upper)):
         x += -1.65 if x == left else 1.65
         y += -1.65 if y == bottom else 1.65
@@ -171,9 +175,9 @@ def main():
     # Strips cover the plates and the gaps between rows, and the tracks run
     # only under the plates and through the gaps between columns, so no top
     # plate crosses a bottom-plate route inside the ring. TopMetal2 stubs
-    # take each strip over the VSS rings to its spine. A strip runs on past
-    # the end units' plates by 0.5 um, so that they couple to it as the inner
-    # units do; the wider row pitch leaves the TopMetal1 space to the ring.
+    # take each strip over the VSS rings to its spine. A strip runs on
+    # 0.5 um past the end plates, so the end units see the fringe that the
+    # inner units see.
     for column in range(COLUMNS):
         x = x_of(column)
         box(top, metal, x - STRIP, y_of(0) - STRIP_END, x + STRIP, y_of(ROWS - 1) + STRIP_END)
@@ -193,8 +197,8 @@ def main():
     # ---- bottom plates: Metal3 tracks under each row -----------------------
     # P tracks run out to the left and N tracks to the right. A full-row
     # group's track reaches past the outermost bus, so the eight 32-unit
-    # groups see the same wire, and a binary group's track ends at its last
-    # unit, nearer its own side's main track than the other side's.
+    # groups see the same wire. A binary group's track ends at its last
+    # unit and lies nearer its own side's main track.
     order = BINARY + FULL
     bus_x = {}
     for index, group in enumerate(order):
