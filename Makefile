@@ -6,12 +6,14 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BUILD    := build
 COSIM    := $(BUILD)/cosim/logfoldsar_cosim.so
+GDS      := $(BUILD)/gds/cdac_array.gds
+KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim test signoff ci sampler crossed plots pending clean
+.PHONY: all cosim gds test signoff ci sampler crossed plots pending clean
 
-all: cosim
+all: cosim gds
 
 # ===========================================================================
 # Controller for d_cosim, built from source with vlnggen
@@ -26,6 +28,15 @@ $(COSIM): rtl/logfoldsar_ctrl.sv cosim/logfoldsar_cosim.v
 cosim: $(COSIM)
 
 # ===========================================================================
+# CDAC unit array, drawn with the kit's PCells
+# ===========================================================================
+$(GDS): layout/cdac_array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+	test -f $@
+
+gds: $(GDS)
+
+# ===========================================================================
 # Tests: measurement code and controller
 # ===========================================================================
 test:
@@ -34,7 +45,7 @@ test:
 # ===========================================================================
 # Sign-off of every configuration
 # ===========================================================================
-signoff: cosim
+signoff: cosim gds
 	@status=0; for config in $(CONFIGS); do \
 	    echo "=== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -56,13 +67,14 @@ sampler:
 # Block benches at the crossed corners of corners/crossed.toml
 CROSSED := ss_cold_fastrc,ff_hot_lowvdd_slowrc,ff_cold_highvdd,ss_hot_highvdd,sf_cold,fs_cold
 
-crossed: cosim
+crossed: cosim gds
 	$(SIGNOFF) sim corners/crossed.toml sampler cdac_settle sar_noise sar_tran flash_stress \
 	    --corner $(CROSSED) --out $(BUILD)/crossed
 
 clean:
 	rm -rf $(BUILD)
 
-plots: cosim
+plots: cosim gds
 	$(SIGNOFF) sim signoff/logfoldsar.toml conversion --corner tt
 	$(PYTHON) doc/plots/plot_conversion.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/plot_layout.py
