@@ -8,8 +8,8 @@
 + wp=2.6u wn=0.65u wm=0.75u wd=0.6u
 
 * ---- decode ----------------------------------------------------------------
-* wd sets the decode drive: 2u for S (an 18u leg gate), 0.6u for U and R,
-* 0.3u for the binary groups, each gate edge near 50 ps at ss_hot
+* wd sets the decode drive: 0.6u for R, 0.3u for the binary groups, each
+* gate edge near 50 ps at ss_hot
 
 * en_b
 XMA1 en_b en VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1

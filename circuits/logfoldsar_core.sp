@@ -84,38 +84,38 @@ XSN_B0  vinn n_b0  boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSP_D   vinp p_d   boot_p trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 XSN_D   vinn n_d   boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 
-* bottom-plate drivers: Ron x C near 120 ps at ss_hot.  S and U never
-* take VCM, so their VCM legs are minimum width.
-XDP_S   p_s   sign_ready sign VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18u   wn=4.5u  wm=0.3u  wd=2u
-XDN_S   n_s   sign_ready sign_b VSS vrefp vcm vrefn VDD VSS cdac_driver wp=18u   wn=4.5u  wm=0.3u  wd=2u
-XDP_U1  p_u1  ready1 therm1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U1  n_u1  ready1 outb1 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U2  p_u2  ready2 therm2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U2  n_u2  ready2 outb2 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U3  p_u3  ready3 therm3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U3  n_u3  ready3 outb3 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U4  p_u4  ready4 therm4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U4  n_u4  ready4 outb4 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U5  p_u5  ready5 therm5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U5  n_u5  ready5 outb5 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U6  p_u6  ready6 therm6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U6  n_u6  ready6 outb6 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_U7  p_u7  ready7 therm7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDN_U7  n_u7  ready7 outb7 VSS vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.3u  wd=0.6u
-XDP_R   p_r   en5 up5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
-XDN_R   n_r   en5 upb5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
-XDP_B4  p_b4  en4 up4 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
-XDN_B4  n_b4  en4 upb4 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
-XDP_B3  p_b3  en3 up3 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
-XDN_B3  n_b3  en3 upb3 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
-XDP_B2  p_b2  en2 up2 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
-XDN_B2  n_b2  en2 upb2 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
-XDP_B1  p_b1  en1 up1 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
-XDN_B1  n_b1  en1 upb1 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
-XDP_B0  p_b0  en0 up0 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
-XDN_B0  n_b0  en0 upb0 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
-XDP_D   p_d   VSS VSS dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
-XDN_D   n_d   VSS VSS dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+* bottom-plate drivers, Ron x C near 120 ps at ss_hot. S and U never take
+* VCM, so they have the plate driver without the VCM leg and its pump.
+XDP_S  p_s  sign_ready sign   vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDN_S  n_s  sign_ready sign_b vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDP_U1 p_u1 ready1     therm1 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U1 n_u1 ready1     outb1  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U2 p_u2 ready2     therm2 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U2 n_u2 ready2     outb2  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U3 p_u3 ready3     therm3 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U3 n_u3 ready3     outb3  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U4 p_u4 ready4     therm4 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U4 n_u4 ready4     outb4  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U5 p_u5 ready5     therm5 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U5 n_u5 ready5     outb5  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U6 p_u6 ready6     therm6 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U6 n_u6 ready6     outb6  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U7 p_u7 ready7     therm7 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U7 n_u7 ready7     outb7  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_R  p_r  en5 up5  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
+XDN_R  n_r  en5 upb5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
+XDP_B4 p_b4 en4 up4  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
+XDN_B4 n_b4 en4 upb4 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
+XDP_B3 p_b3 en3 up3  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
+XDN_B3 n_b3 en3 upb3 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
+XDP_B2 p_b2 en2 up2  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
+XDN_B2 n_b2 en2 upb2 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.33u wn=0.15u wm=0.15u wd=0.3u
+XDP_B1 p_b1 en1 up1  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_B1 n_b1 en1 upb1 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDP_B0 p_b0 en0 up0  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_B0 n_b0 en0 upb0 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDP_D  p_d  VSS VSS  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
+XDN_D  n_d  VSS VSS  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
 
 * ===========================================================================
 * Folding flash

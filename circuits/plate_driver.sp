@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------------
+* plate_driver.sp   S and U bottom-plate driver, VREFP, VREFN or float
+* ----------------------------------------------------------------------------
+
+* Leg widths and the decode width wd are set at the instance. Defaults suit
+* one 64 Cu unary group.
+.subckt plate_driver plate en up vrefp vrefn VDD VSS
++ wp=2.6u wn=0.65u wd=0.6u
+
+* ============================================================================
+* Decode
+* ============================================================================
+* wd sets every decode gate so that its edge into the leg gate is near 50 ps
+* at ss_hot: 2u for S (an 18u leg gate), 0.6u for U
+
+* en_b, 2:1 for equal edges, it only loads the NOR
+XMA1 en_b en VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMA2 en_b en VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
++    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+
+* gate_p = NAND(en, up), series NMOS doubled to match one PMOS
+XMB1 gate_p en VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMB2 gate_p up VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMB3 gate_p en nand_p VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMB4 nand_p up VSS VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+
+* gate_n = NOR(en_b, up), series PMOS at four times wd to match one NMOS
+XMC1 nor_n up VDD VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
++    as={4*wd*0.34e-6} ad={4*wd*0.34e-6} ps={2*(4*wd+0.34e-6)} pd={2*(4*wd+0.34e-6)}
+XMC2 gate_n en_b nor_n VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
++    as={4*wd*0.34e-6} ad={4*wd*0.34e-6} ps={2*(4*wd+0.34e-6)} pd={2*(4*wd+0.34e-6)}
+XMC3 gate_n en_b VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
++    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+XMC4 gate_n up VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
++    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+
+* ============================================================================
+* Output legs
+* ============================================================================
+* Ron x C near 120 ps at ss_hot: about 4100 ohm um for the PMOS at 0.9 V
+* and 1000 ohm um for the NMOS at 0 V
+
+* VREFP leg
+XMP plate gate_p vrefp VDD sg13_lv_pmos w={wp} l=0.13u ng=1
++   as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+
+* VREFN leg
+XMN plate gate_n vrefn VSS sg13_lv_nmos w={wn} l=0.13u ng=1
++   as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+
+.ends plate_driver
