@@ -83,6 +83,14 @@ simulations at the corner named.
    A 2u/1u diode ran in weak inversion and mirrored 10.8 uA for 10 uA. A
    1u/4u pair keeps the diode's Vgs near the mirror's Vds.
 
+2.6 Missed SAR decision
+   A SAR decision that had not arrived by the fall of its clock left its
+   bit latch closed and empty, so its capacitor stayed at VCM while the
+   code counted the bit as 0. For R that is 32 LSB off. The controller now
+   registers a missed bit on that falling edge and drives its capacitor
+   down, which is what the code counts, and the latch stays closed to a
+   later decision.
+
 3. Folding flash
 ================
 

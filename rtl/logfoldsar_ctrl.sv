@@ -115,9 +115,27 @@ module logfoldsar_ctrl (
             end
     end
 
+    // -----------------------------------------------------------------------
+    // Decision deadline, falling edge
+    // -----------------------------------------------------------------------
+    // A bit still undecided at the fall of its clock is taken as 0: its
+    // capacitor is driven down and the code counts 0, so the two agree and
+    // the later bits correct the residue.  The latch is closed from that
+    // edge on, so a late decision cannot change the bit.
+    logic [6:0] bit_missed;
+
+    always_ff @(negedge CLK or posedge reset)
+        if (reset)
+            bit_missed <= '0;
+        else if (TRACK)
+            bit_missed <= '0;
+        else
+            for (int k = 0; k < 7; k++)
+                if (SAR && cycle == 3'(k) && !bit_set[k]) bit_missed[k] <= 1'b1;
+
     // R, B4..B0 drive the CDAC; the seventh decision (L) does not
     for (genvar k = 0; k < 6; k++) begin : g_dac
-        assign DAC_EN[5-k] = bit_set[k];
+        assign DAC_EN[5-k] = bit_set[k] | bit_missed[k];
         assign DAC_UP[5-k] = bit_value[k];
     end
 

@@ -24,8 +24,8 @@ def simulation(tmp_path_factory):
     return image
 
 
-def run_bench(image, ready_delay_ps):
-    result = subprocess.run(["vvp", "-n", str(image), f"+ready_delay_ps={ready_delay_ps}"],
+def run_bench(image, ready_delay_ps, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), f"+ready_delay_ps={ready_delay_ps}", *plusargs],
                             capture_output=True, text=True, timeout=120)
     match = re.search(r"^FAILURES = (\d+)$", result.stdout, re.MULTILINE)
     assert match, "the testbench printed no verdict:\n" + result.stdout[-2000:]
@@ -43,3 +43,16 @@ def test_ready_after_the_comparison(simulation):
 def test_ready_with_no_delay(simulation):
     failures, log = run_bench(simulation, 0)
     assert failures == 0, log
+
+
+# R and B2 decisions whose ready never rises: the bit must be driven down
+# at the fall of its clock and counted as 0
+def test_decision_never_ready(simulation):
+    failures, log = run_bench(simulation, 700, "+miss=never")
+    assert "miss=never" in log and failures == 0, log
+
+
+# Ready 50 ps after the fall, with the true bit 1: too late to change it
+def test_decision_after_the_fall(simulation):
+    failures, log = run_bench(simulation, 700, "+miss=late", "+late_ps=50")
+    assert "miss=late" in log and failures == 0, log

@@ -11,6 +11,8 @@ module ctrl_tb;
     integer ready_delay_ps;
     integer failures;
     integer checks;
+    string  miss;             // "", "never" or "late"
+    integer late_ps;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -58,9 +60,33 @@ module ctrl_tb;
         THERM = '0;
     end
 
-    // SAR comparator: decides on the rising edge, resets while CLK is low
+    // SAR comparator: decides on the rising edge, resets while CLK is low.
+    // In a missed cycle its ready never rises, or rises late_ps after the
+    // fall of the clock, for 100 ps.
+    integer decision;
+    integer missed_bit;       // -1 none, else the decision that misses
+
     always @(posedge CLK)
-        if (SAR) begin
+        if (!SAR) begin
+            decision = 0;
+        end else if (decision == missed_bit) begin
+            decision++;
+            @(negedge CLK);
+            if (miss == "late") begin
+                #(late_ps);
+                CMP_P     = vin_lsb > dac_lsb();
+                CMP_N     = ~CMP_P;
+                CMP_READY = 1'b1;
+                #100;
+                CMP_READY = 1'b0;
+            end
+            #500;
+            if (missed_bit < 6) begin
+                check($sformatf("DAC_EN of missed bit %0d", missed_bit), DAC_EN[5-missed_bit], 1);
+                check($sformatf("DAC_UP of missed bit %0d", missed_bit), DAC_UP[5-missed_bit], 0);
+            end
+        end else begin
+            decision++;
             if (ready_delay_ps > 0) #(ready_delay_ps);
             CMP_P     = vin_lsb > dac_lsb();
             CMP_N     = ~CMP_P;
@@ -88,6 +114,28 @@ module ctrl_tb;
         return c;
     endfunction
 
+    // Code of the ideal converter when decision k (0 for R) is taken as 0
+    function automatic integer code_with_default(input real v, input integer k);
+        logic   s, b;
+        integer ones, part;
+        real    dac;
+        s = v > 0.0;
+        dac = s ? 224.0 : -224.0;
+        ones = 0;
+        for (int j = 1; j <= 7; j++) begin
+            b = s ? (v > 64.0 * j - 32.0) : (v > -(64.0 * j - 32.0));
+            ones += b;
+            dac += b ? 32.0 : -32.0;
+        end
+        part = 0;
+        for (int i = 0; i < 7; i++) begin
+            b = (i == k) ? 1'b0 : (v > dac);
+            part += b << (6 - i);
+            if (i < 6) dac += b ? real'(1 << (5 - i)) : -real'(1 << (5 - i));
+        end
+        return (s ? 448 : 0) + 64 * ones + part;
+    endfunction
+
     task automatic convert(input real v, output integer code);
         vin_lsb = v;
         @(posedge DRDY);
@@ -110,13 +158,43 @@ module ctrl_tb;
     logic [8:0] frame;
     real v;
 
+    // R and B2 missed, with the true bit 1 and 0, and R near its threshold
+    real    MISSED_VIN [6] = '{20.3, -20.3, 0.3, -0.3, 29.3, -45.7};
+    integer MISSED_BIT [6] = '{0,    0,     0,   0,    3,    3};
+
     initial begin
         failures = 0;
         checks = 0;
         force_sign = -1;
         force_therm_off = 0;
         vin_lsb = 0.0;
+        missed_bit = -1;
         if (!$value$plusargs("ready_delay_ps=%d", ready_delay_ps)) ready_delay_ps = 700;
+        if (!$value$plusargs("miss=%s", miss)) miss = "";
+        if (!$value$plusargs("late_ps=%d", late_ps)) late_ps = 50;
+
+        if (miss != "") begin
+            #5000;
+            RST_N = 1'b1;
+            convert(0.0, code);
+
+            for (int i = 0; i < 6; i++) begin
+                missed_bit = MISSED_BIT[i];
+                convert(MISSED_VIN[i], code);
+                missed_bit = -1;
+                check($sformatf("code at %0.2f LSB with decision %0d %s", MISSED_VIN[i], MISSED_BIT[i], miss),
+                      code, code_with_default(MISSED_VIN[i], MISSED_BIT[i]));
+            end
+            check("code error at +0.3 LSB with R missed", code_with_default(0.3, 0) - ideal_code(0.3), -1);
+
+            // next conversion is back to normal
+            convert(20.3, code);
+            check("code at 20.30 LSB after the missed decisions", code, ideal_code(20.3));
+
+            $display("ctrl_tb miss=%s late_ps=%0d: %0d checks, %0d failures", miss, late_ps, checks, failures);
+            $display("FAILURES = %0d", failures);
+            $finish;
+        end
 
         // reset: every output known
         #5000;
