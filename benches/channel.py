@@ -25,6 +25,11 @@ FIRST_EDGE = 1e-9
 RESET_RELEASE = 2e-9
 # two synchroniser edges, then the conversion starts on the third
 START = FIRST_EDGE + 3 * PERIOD
+CONVERSION = 10 * PERIOD
+# The next input is applied 1 ns after track restarts, 7 ns before it is
+# sampled.
+INPUT_LEAD = PERIOD / 4
+EDGE = 50e-12
 
 # controller pins in the order of the d_cosim vectors, MSB first
 CONTROL_IN = (["clk", "rst_n", "test", "sign"]
@@ -50,8 +55,47 @@ REFERENCES = (("vrefp", "vrefp"), ("vrefn", "0"), ("vcm", "vcm"),
               ("ladp", "vrefp"), ("ladn", "0"))
 
 
-def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=()):
-    """A transient deck of the channel holding a differential input."""
+def conversion_start(index):
+    return START + index * CONVERSION
+
+
+def input_wave(level, inputs):
+    """The source value: a level, or a PWL that steps once a conversion."""
+    if len(inputs) == 1:
+        return f"{{{level(inputs[0])}}}"
+    points = [f"0 {{{level(inputs[0])}}}"]
+    for index in range(1, len(inputs)):
+        edge = conversion_start(index) - INPUT_LEAD
+        points.append(f"{edge:.6g} {{{level(inputs[index - 1])}}}")
+        points.append(f"{edge + EDGE:.6g} {{{level(inputs[index])}}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def clock_wave(stop_s, high_times):
+    """The bench clock, with the high time of some cycles changed.  Times
+    are between the 50% points of the 50 ps edges, and cycle n rises at
+    FIRST_EDGE + n PERIOD."""
+    if not high_times:
+        return (f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} "
+                f"{PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})")
+    points = ["0 0"]
+    cycle = 0
+    while FIRST_EDGE + cycle * PERIOD < stop_s:
+        rise = FIRST_EDGE + cycle * PERIOD
+        fall = rise + high_times.get(cycle, PERIOD / 2)
+        if not EDGE < fall - rise < PERIOD - EDGE:
+            raise ValueError(f"clock cycle {cycle}: high time {fall - rise:.4g} s")
+        points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {{vdd}}",
+                   f"{fall:.6g} {{vdd}}", f"{fall + EDGE:.6g} 0"]
+        cycle += 1
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(),
+         high_times=None):
+    """A transient deck of the channel holding one differential input, or
+    converting a list of them back to back."""
+    inputs = list(vin_v) if isinstance(vin_v, (list, tuple)) else [vin_v]
     save = ".save " + " ".join(SAVED + tuple(saves))
     vdd = context["vdd"]
     half = vdd / 2
@@ -71,15 +115,14 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
     lines += [
         "iibias_src vdd ibias 10u",
         "",
-        "* held input through 50 Ohm a side",
-        f"vinp_src inp_ideal 0 {{vcm + {vin_v / 2:.9g}}}",
-        f"vinn_src inn_ideal 0 {{vcm - {vin_v / 2:.9g}}}",
+        "* held inputs through 50 Ohm a side, 50 ps edges",
+        "vinp_src inp_ideal 0 " + input_wave(lambda vin: f"vcm + {vin / 2:.9g}", inputs),
+        "vinn_src inn_ideal 0 " + input_wave(lambda vin: f"vcm - {vin / 2:.9g}", inputs),
         "rinp_src inp_ideal vinp 50",
         "rinn_src inn_ideal vinn 50",
         "",
         "* bench clock through 50 Ohm, 50 ps edges",
-        f"vclk_src clk_ideal 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 50p 50p "
-        f"{PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
+        "vclk_src clk_ideal 0 " + clock_wave(stop_s, high_times),
         "rclk_src clk_ideal clk 50",
         f"vrst_src rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 50e-12:.4g} {{vdd}})",
         f"vtest_src test 0 {'{vdd}' if test else '0'}",
@@ -119,7 +162,7 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
 
 def run_parallel(jobs, workers=None):
     """Run (name, function) jobs, each an ngspice process of one thread."""
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(function) for name, function in jobs}
         return {name: future.result() for name, future in futures.items()}
@@ -129,6 +172,15 @@ def report_cpu(bench):
     """CPU seconds of the simulator processes, as a comment line of the log."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# {bench}: {used.ru_utime + used.ru_stime:.0f} s of simulator CPU")
+
+
+def code_at_end(rows, index):
+    """DOUT of conversion index, read at the one DRDY strobe that ends it."""
+    end = conversion_start(index + 1)
+    own = [t for t in codes.rising_edges(rows, "drdy") if end - PERIOD / 2 < t < end + PERIOD / 2]
+    if len(own) != 1:
+        raise codes.CodeError(f"conversion {index}: {len(own)} DRDY strobes at its end")
+    return codes.word_at(rows, DOUT, own[0] + 0.5e-9)
 
 
 def read_events(folder):

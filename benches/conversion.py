@@ -10,52 +10,70 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel  # noqa: E402
 from channel import codes, spice  # noqa: E402
 
-CONVERSION = 10 * channel.PERIOD
-STOP = channel.START + CONVERSION + channel.PERIOD / 2
+# The reset, operating point and synchroniser edges cost about a third of a
+# one-conversion transient, so up to four inputs share one.
+PER_TRANSIENT = 4
 
-# sclk to the last flash ready, and analog power over one conversion
-PROBES = """
+POWER = """
 let p_total = -v(vdd)*i(vdd_src) - v(vrefp_ideal)*i(vvrefp_src) - v(vcm_ideal)*i(vvcm_src) - v(ladp_ideal)*i(vladp_src)
-meas tran p_avg avg p_total from={start} to={stop}
-let analog_power_uw = 1e6 * p_avg
-echo "analog_power_uw = $&analog_power_uw"
-{delays}
-wrdata wave.txt v(xcore.top_p) v(xcore.top_n) v(xcore.sarclk) v(xcore.sclk)
 """
 
 
-def delay_lines(vdd, start):
-    lines = []
+# ----------------------------------------------------------------------
+# Probes of one conversion
+# ----------------------------------------------------------------------
+
+def probe_lines(vdd, index):
+    """Analog power over the conversion, and sclk to each flash ready."""
+    start = channel.conversion_start(index)
+    stop = start + channel.CONVERSION
+    lines = [f"meas tran p_avg_{index} avg p_total from={start:.4g} to={stop:.4g}",
+             f"let analog_power_uw_{index} = 1e6 * p_avg_{index}",
+             f'echo "analog_power_uw_{index} = $&analog_power_uw_{index}"']
     for j in range(1, 8):
-        lines.append(f"meas tran t_flash{j} trig v(xcore.sclk) val={vdd / 2:.4g} rise=1 "
-                     f"targ v(xcore.ready{j}) val={vdd / 2:.4g} rise=1 from={start:.4g}")
-        lines.append(f"let t_flash{j}_ns = 1e9 * t_flash{j}")
-        lines.append(f'echo "t_flash{j}_ns = $&t_flash{j}_ns"')
-    return "\n".join(lines)
+        lines.append(f"meas tran t_flash{j}_{index} trig v(xcore.sclk) val={vdd / 2:.4g} td={start:.4g} rise=1 "
+                     f"targ v(xcore.ready{j}) val={vdd / 2:.4g} td={start:.4g} rise=1")
+        lines.append(f"let t_flash{j}_{index}_ns = 1e9 * t_flash{j}_{index}")
+        lines.append(f'echo "t_flash{j}_{index}_ns = $&t_flash{j}_{index}_ns"')
+    return lines
 
 
-FLASH_DELAYS = tuple(f"t_flash{j}_ns" for j in range(1, 8))
+def figure_names(index):
+    return (f"analog_power_uw_{index}",) + tuple(f"t_flash{j}_{index}_ns" for j in range(1, 8))
 
 
-def convert(context, name, vin_v):
-    folder = context["folder"] / f"conversion_{name.replace('+', 'p').replace('-', 'm').replace('.', '_')}"
-    start, stop = channel.START, channel.START + CONVERSION
-    probes = PROBES.format(start=f"{start:.4g}", stop=f"{stop:.4g}",
-                           delays=delay_lines(context["vdd"], start))
-    text = channel.deck(context, vin_v, STOP, probes=probes, title=f"conversion at {name}",
-                        saves=("v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.sarclk)"))
-    figures = spice.run_text(text, folder, names=("analog_power_uw",) + FLASH_DELAYS,
-                             timeout_s=channel.HANG_GUARD_S)
-    figures["sign_to_flash_ns"] = max(figures[delay] for delay in FLASH_DELAYS)
+# ----------------------------------------------------------------------
+# One transient of back-to-back conversions
+# ----------------------------------------------------------------------
+
+def convert(context, group, inputs):
+    """Convert (name, vin) inputs in one transient, one result each."""
+    folder = context["folder"] / f"conversion_{group}"
+    count = len(inputs)
+    stop = channel.conversion_start(count) + channel.PERIOD / 2
+    probes = [POWER]
+    names = ()
+    for index in range(count):
+        probes += probe_lines(context["vdd"], index)
+        names += figure_names(index)
+    probes.append("wrdata wave.txt v(xcore.top_p) v(xcore.top_n) v(xcore.sarclk) v(xcore.sclk)")
+    title = "conversion of " + ", ".join(name for name, _ in inputs)
+    text = channel.deck(context, [vin for _, vin in inputs], stop, probes="\n".join(probes),
+                        title=title, saves=("v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.sarclk)"))
+    figures = spice.run_text(text, folder, names=names, timeout_s=channel.HANG_GUARD_S)
 
     rows = channel.read_events(folder)
-    strobes = [t for t in codes.rising_edges(rows, "drdy") if t > start]
-    if not strobes:
-        raise spice.SpiceError(f"{name}: no DRDY after the conversion")
-    code = codes.word_at(rows, channel.DOUT, strobes[0] + 0.5e-9)
-    figures["code"] = code
-    figures["error"] = codes.code_error_lsb(code, vin_v)
-    return figures
+    results = {}
+    for index, (name, vin) in enumerate(inputs):
+        code = channel.code_at_end(rows, index)
+        delays = [figures[f"t_flash{j}_{index}_ns"] for j in range(1, 8)]
+        results[name] = {
+            "code": code,
+            "error": codes.code_error_lsb(code, vin),
+            "analog_power_uw": figures[f"analog_power_uw_{index}"],
+            "sign_to_flash_ns": max(delays),
+        }
+    return results
 
 
 def main():
@@ -64,8 +82,12 @@ def main():
         raise spice.SpiceError(f"controller not built: {channel.COSIM} (make cosim)")
 
     inputs = codes.held_inputs()
-    results = channel.run_parallel(
-        [(name, lambda name=name, vin=vin: convert(context, name, vin)) for name, vin in inputs])
+    groups = [inputs[first:first + PER_TRANSIENT] for first in range(0, len(inputs), PER_TRANSIENT)]
+    jobs = [(f"group{number + 1}", lambda number=number, group=group: convert(context, number + 1, group))
+            for number, group in enumerate(groups)]
+    results = {}
+    for group_results in channel.run_parallel(jobs).values():
+        results.update(group_results)
 
     for name, vin in inputs:
         result = results[name]

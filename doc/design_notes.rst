@@ -194,3 +194,11 @@ simulations at the corner named.
 5.3 Supply current at the operating point
    The SR latch settles midway at the operating point and draws 64 uA, so
    idle currents are read from a transient or from device currents.
+
+5.4 Tolerances of the channel transient
+   One conversion of sign+4.3 at tt (schematic) was rerun with looser
+   settings. With trtol=10 the run took exactly the same steps, and with
+   itl4=40 it took 0.1% fewer. A maximum step of 200 ps saved 3% and
+   moved the sign to flash delay by 1.1 ps, and reltol=1e-3 saved 43% and
+   moved it by 19 ps, so the channel benches keep gear at reltol=1e-4
+   with the 50 ps maximum step.

@@ -14,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-RUN = ROOT / "build/signoff/logfoldsar.sim.conversion/spec/conversion/tt/conversion_signp4_3"
+# sign+4.3 is the second conversion of the first transient, 53 to 93 ns
+RUN = ROOT / "build/signoff/logfoldsar.sim.conversion/spec/conversion/tt/conversion_1"
 LSB = 0.9 / 512
 
 
@@ -37,7 +38,7 @@ def main(run=RUN, target=ROOT / "doc/plots/conversion_tt.png"):
     bottom.plot(time_ns, sar_clock, linewidth=1.0, color="tab:orange")
     bottom.set_ylabel("sarclk (V)")
     bottom.set_xlabel("time (ns)")
-    bottom.set_xlim(10, 55)
+    bottom.set_xlim(50, 95)
     figure.tight_layout()
     figure.savefig(target, dpi=100)
 
