@@ -15,8 +15,8 @@ from measure import codes, spice  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim" / "logfoldsar_cosim.so"
 
-# A channel run takes about 5 CPU minutes, and CI runs many at once.  The
-# time-out only guards against a hung simulator.
+# A transient of four conversions takes about 27 CPU minutes at tt, and CI
+# runs many at once. The time-out only guards against a hung simulator.
 HANG_GUARD_S = 5400
 CORE = ROOT / "circuits" / "logfoldsar_core.sp"
 
