@@ -197,8 +197,21 @@ simulations at the corner named.
 
 5.4 Tolerances of the channel transient
    One conversion of sign+4.3 at tt (schematic) was rerun with looser
-   settings. With trtol=10 the run took exactly the same steps, and with
-   itl4=40 it took 0.1% fewer. A maximum step of 200 ps saved 3% and
-   moved the sign to flash delay by 1.1 ps, and reltol=1e-3 saved 43% and
-   moved it by 19 ps, so the channel benches keep gear at reltol=1e-4
-   with the 50 ps maximum step.
+   settings, against 489 CPU seconds at gear, reltol=1e-4 and the 50 ps
+   maximum step. The CPU time of one deck varies by up to 15% from run to
+   run on the shared machine.
+
+   ==================  ========  ===========  ==================
+   Setting             CPU (s)   Power (uW)   Sign to flash (ns)
+   ==================  ========  ===========  ==================
+   as used             489       731.913      1.59330
+   trtol=10            500       731.913      1.59330
+   itl4=40             494       731.825      1.59330
+   abstol=1e-10        462       731.876      1.59426
+   vntol=1e-5          480       732.771      1.59323
+   maximum step 200p   476       731.845      1.59438
+   reltol=1e-3         277       732.425      1.57429
+   ==================  ========  ===========  ==================
+
+   Only reltol saves much, and it moves the delay by 19 ps, so the channel
+   benches keep the settings as used.
