@@ -119,10 +119,12 @@ module logfoldsar_ctrl (
     // Decision deadline, falling edge
     // -----------------------------------------------------------------------
     // A bit still undecided at the fall of its clock is taken as 0: its
-    // capacitor is driven down and the code counts 0, so the two agree and
-    // the later bits correct the residue.  The latch is closed from that
-    // edge on, so a late decision cannot change the bit.
-    logic [6:0] bit_missed;
+    // capacitor is driven down, as the code counts it.  A decision that
+    // slow had a small input, so the later bits bring the residue back to
+    // about one LSB.  The latch is closed from that edge on, so a late
+    // decision cannot change the bit.  L drives no capacitor and is
+    // counted 0 by the code already.
+    logic [5:0] bit_missed;
 
     always_ff @(negedge CLK or posedge reset)
         if (reset)
@@ -130,7 +132,7 @@ module logfoldsar_ctrl (
         else if (TRACK)
             bit_missed <= '0;
         else
-            for (int k = 0; k < 7; k++)
+            for (int k = 0; k < 6; k++)
                 if (SAR && cycle == 3'(k) && !bit_set[k]) bit_missed[k] <= 1'b1;
 
     // R, B4..B0 drive the CDAC; the seventh decision (L) does not
