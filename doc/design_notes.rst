@@ -83,6 +83,14 @@ simulations at the corner named.
    A 2u/1u diode ran in weak inversion and mirrored 10.8 uA for 10 uA. A
    1u/4u pair keeps the diode's Vgs near the mirror's Vds.
 
+2.6 Missed SAR decision
+   A SAR decision that had not arrived by the fall of its clock left its
+   bit latch closed and empty, so its capacitor stayed at VCM while the
+   code counted the bit as 0. For R that is 32 LSB off. The controller now
+   registers a missed bit on that falling edge and drives its capacitor
+   down, which is what the code counts, and the latch stays closed to a
+   later decision.
+
 3. Folding flash
 ================
 
@@ -187,8 +195,6 @@ simulations at the corner named.
    The SR latch settles midway at the operating point and draws 64 uA, so
    idle currents are read from a transient or from device currents.
 
-6. CDAC layout
-==============
 
 Figures in this section are from ``signoff run signoff/cdac.toml`` at
 ss_hot on the extracted array unless stated otherwise.
@@ -235,3 +241,27 @@ ss_hot on the extracted array unless stated otherwise.
 6.6 TopVia2 enclosure
    The TopMetal2 stubs first started 0.55 um from the centre of the
    TopVia2, which left 0.1 um of enclosure against the 0.5 um of TV2.d.
+=======
+5.4 Tolerances of the channel transient
+   One conversion of sign+4.3 at tt (schematic) was rerun with looser
+   settings, against 489 CPU seconds at gear, reltol=1e-4 and the 50 ps
+   maximum step. The CPU time of one deck varies by up to 15% from run to
+   run on the shared machine.
+
+   ==================  ========  ===========  ==================
+   Setting             CPU (s)   Power (uW)   Sign to flash (ns)
+   ==================  ========  ===========  ==================
+   as used             489       731.913      1.59330
+   trtol=10            500       731.913      1.59330
+   itl4=40             494       731.825      1.59330
+   abstol=1e-10        462       731.876      1.59426
+   vntol=1e-5          480       732.771      1.59323
+   maximum step 200p   476       731.845      1.59438
+   reltol=1e-3         277       732.425      1.57429
+   ==================  ========  ===========  ==================
+
+   Only reltol saves much, and it moves the delay by 19 ps, so the channel
+   benches keep the settings as used.
+
+6. CDAC layout
+=======
