@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * Leg widths and the decode width wd are set at the instance. Defaults suit
-* one 64 Cu unary group.
+* one 32 Cu unary group.
 .subckt plate_driver plate en up vrefp vrefn VDD VSS
 + wp=2.6u wn=0.65u wd=0.6u
 
