@@ -132,3 +132,37 @@ given.
        fixed-seed unit mismatch and kT/C noise.
      - Not built yet: the model is listed in ``signoff/pending`` with this
        rule.
+   * - V5
+     - A channel conversion of 55 ns cost about 600 CPU seconds, and the
+       eight held inputs at four corners made a CI run of 62 minutes
+       (about 400 CPU minutes) against the 30-minute aim.
+     - costs margin
+     - S and U on a plate driver without a VCM leg (17 % less CPU a
+       transient), four held inputs converted back to back in one
+       transient, parallel runs sized by the CPU affinity. Looser
+       tolerances were measured and not taken, because only reltol saves
+       much and it moves the sign to flash delay by 19 ps
+       (``doc/design_notes.rst`` 5.4).
+     - Each command bench prints its simulator CPU; the README records
+       them with the CI time. The conversion bench still misses its
+       budget, as the README states.
+   * - V6
+     - The S and U drivers carried a VCM pump that is never used (16
+       pumps of about 12 MOS and a 100 fF capacitor each).
+     - costs margin
+     - S and U have their own ``plate_driver`` (VREFP, VREFN and float).
+     - ``conversion`` at every corner; ``cdac_settle`` at ss_hot, with
+       the planted fault ``driver_long_pmos`` on the plate driver's VREFP
+       leg.
+   * - V7
+     - The noise bench's latch fixture repeated the comparator's
+       first-stage sizes, so a change to the comparator would leave the
+       estimate stale.
+     - costs margin
+     - The first stage is its own subcircuit (``sar_integrator``), used
+       by the comparator and by the fixture. The channel has no feedback
+       amplifier and no self-biased block (the preamplifier mirrors
+       IBIAS), so no stability or start-up row applies.
+     - ``sar_noise`` at every corner, which also prints the mirror's
+       current (``preamp_current_ua``); ``make sampler`` now covers
+       ff_hot (``doc/records.rst``).
