@@ -7,7 +7,8 @@ logfoldsar run records
 ==========================
 
 Runs that CI does not make are recorded here with the command that made
-them. Every figure is from a schematic simulation.
+them. Each section says which blocks were simulated as schematics and
+which as the extracted layout.
 
 1. Sampler (``make sampler``)
 =============================
@@ -56,3 +57,142 @@ design as committed with this record, with the schematic CDAC array.
      - -87.8
 
 All four corners meet the budget.
+
+2. Crossed corners (``make crossed``)
+=====================================
+
+``make crossed`` runs the shortest bench of each block once at six
+crossings of process, supply, temperature and passives that the
+specification's ranges allow. They are defined in ``corners/crossed.toml``,
+which includes the channel's configuration and leaves its locked corners
+as they are. The crossings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_cold_fastrc
+     - ss
+     - 1.08
+     - -20
+     - fast (bcs)
+   * - ff_hot_lowvdd_slowrc
+     - ff
+     - 1.08
+     - 85
+     - slow (wcs)
+   * - ff_cold_highvdd
+     - ff
+     - 1.32
+     - -20
+     - typical
+   * - ss_hot_highvdd
+     - ss
+     - 1.32
+     - 85
+     - typical
+   * - sf_cold
+     - sf
+     - 1.08
+     - -20
+     - typical
+   * - fs_cold
+     - fs
+     - 1.08
+     - -20
+     - typical
+
+The table below gives the figures of one run of each bench. The sampler
+and settling benches ran with the extracted CDAC array, the others are
+schematic simulations. The limits are those of the specification and of
+the budgets in the architecture (sampler HD3 below -65 dBc and a Ron x C
+spread under 29 ps, SAR decision within 0.7 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ron x C spread (ps)
+     - HD3 (dBc)
+     - CDAC settling (ns)
+     - SAR noise (mV rms, estimate)
+     - Preamplifier current (uA)
+     - SAR decision (ns)
+     - SAR decision errors
+     - Flash overstress (V beyond VDD)
+     - Lowest flash top plate (V)
+   * - ss_cold_fastrc
+     - 3.65
+     - -78.7
+     - 2.36
+     - 0.230
+     - 175.8
+     - 0.600
+     - 0
+     - 0.159
+     - -0.342
+   * - ff_hot_lowvdd_slowrc
+     - 5.56
+     - -76.5
+     - 1.86
+     - 0.281
+     - 188.4
+     - 0.334
+     - 0
+     - 0.149
+     - -0.275
+   * - ff_cold_highvdd
+     - 2.33
+     - -84.7
+     - 1.83
+     - 0.210
+     - 197.3
+     - 0.205
+     - 0
+     - 0.193
+     - -0.317
+   * - ss_hot_highvdd
+     - 2.06
+     - -85.6
+     - 2.25
+     - 0.285
+     - 189.9
+     - 0.319
+     - 0
+     - 0.213
+     - -0.330
+   * - sf_cold
+     - 4.09
+     - -76.1
+     - 2.30
+     - 0.214
+     - 182.7
+     - 0.443
+     - 0
+     - 0.167
+     - -0.353
+   * - fs_cold
+     - 2.80
+     - -80.0
+     - 1.79
+     - 0.216
+     - 179.2
+     - 0.474
+     - 0
+     - 0.154
+     - -0.322
+
+The sampling network, the CDAC with its drivers and the SAR comparator
+work and meet their limits at every crossing; the settling limit of
+2.5 ns is stated at ss_hot and is met here too. The flash comparators
+convert correctly in ``flash_stress`` (comparator 7 decides high in both
+conversions) but miss the project rows ``flash_overstress`` (0 V beyond
+VDD) and ``flash_top_plate`` (-0.3 V) at every crossing, as they do at
+the locked corners. Both rows stand open in ``signoff/pending`` with
+these figures. The whole channel (clock gating included) was not run at
+the crossings, because one transient of four conversions costs about
+30 CPU minutes.
