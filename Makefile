@@ -11,7 +11,7 @@ KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds test signoff ci sampler crossed plots pending clean
+.PHONY: all cosim gds test signoff ci sampler crossed sar_deadline plots pending clean
 
 all: cosim gds
 
@@ -70,6 +70,10 @@ CROSSED := ss_cold_fastrc,ff_hot_lowvdd_slowrc,ff_cold_highvdd,ss_hot_highvdd,sf
 crossed: cosim gds
 	$(SIGNOFF) sim corners/crossed.toml sampler cdac_settle sar_noise sar_tran flash_stress \
 	    --corner $(CROSSED) --out $(BUILD)/crossed
+
+# A SAR decision 50 ps either side of the fall of its clock
+sar_deadline: cosim gds
+	$(SIGNOFF) sim signoff/logfoldsar.toml sar_deadline --corner tt,ss_cold --out $(BUILD)/sar_deadline
 
 clean:
 	rm -rf $(BUILD)

@@ -157,6 +157,27 @@ simulations at the corner named.
    the flash on the rising edge at 12 ns that starts the SAR phase, and the
    tester frame moves on rising edges.
 
+3.11 Double-tail flash latches with deadlines (simulated, not taken)
+   The sign detector and the flash sets were redrawn as double-tail
+   latches that hold their own decision, so the two outputs of a decision
+   can never both be high, with a shared flash timing block that gives
+   the sign its deadline at the fall of ``sclk`` and the flash its
+   deadline at least 0.5 ns before the THERM read, and pushes an
+   undecided latch to its default. In schematic runs the sign clock to
+   flash output at ss_cold came to 1.22 ns for large inputs and 1.76 ns
+   for 7.5 mV each (2.9 ns here, 1.1 ns in the budget), an input of
+   exactly 0 V converted to 511 or 512 at every corner, and the flash
+   overstress fell to 0.09 to 0.13 V with the lowest top plate at
+   -0.30 V. It was not taken into the channel, for three reasons. With
+   seven comparators on the ladder the taps had not recovered when the
+   faster flash fired, so the thresholds sat up to 10.5 mV low at ss_cold
+   (flash_mc without mismatch). On the bootstrap block at the channel's
+   track and integration, one mismatch sample of flash_mc cost about
+   20 CPU minutes, so the 30-sample rows could not be rerun. The deadline
+   runs cost about 55 CPU minutes a corner. The flash must fire later, or
+   the boosters must take their charge from elsewhere than the taps,
+   before it can replace the present flash.
+
 4. Channel benches
 ==================
 
@@ -170,13 +191,23 @@ simulations at the corner named.
 
 4.2 Tester-mode threshold below the comparator-alone threshold
    In tester mode on the whole channel, comparator 4's positive threshold
-   is 389.94 mV at tt, 5.16 mV below the 395.10 mV that the same
-   comparator gives alone, 5.34 mV at ff_hot, more than the 6 mV bracket
-   at ss_hot and 2.91 mV at ss_cold (``threshold`` in the CI run). The channel differs from the
-   alone bench in the held sign that fires the flash, the shared
-   bootstraps and input network, and the six other comparators on the
-   ladder. The cause has not been isolated yet, and the row stands in
-   ``signoff/pending``.
+   was 389.94 mV at tt, 5.16 mV below the 395.10 mV that the same
+   comparator gives alone (``threshold`` in the CI run of the first
+   channel). A probe of the channel in tester mode at 392 mV showed the
+   taps t23 and t9 389.92 mV apart before the conversion, 3.8 mV short of
+   393.75 mV because the ladder's 280 uA drops across its bench source
+   resistors and end segments, and still 31 mV short 0.9 ns after prepare
+   starts. In the channel the comparator has no offset against its taps,
+   while the alone bench, with its longer sclk, its own SEL pulse and a
+   single load on the ladder, sits 5.2 mV above them. This is still open.
+
+4.3 Power of the first conversion after reset
+   With four conversions a transient, a first conversion after reset
+   reads 740 to 745 uW at tt and the ones that follow it 714 to 731 uW
+   (CI run),
+   because the bootstraps and the reference decoupling start from their
+   operating point. The bench averages all eight conversions, six of
+   which follow another conversion as in operation.
 
 5. Simulator traps
 ==================
@@ -195,6 +226,29 @@ simulations at the corner named.
    The SR latch settles midway at the operating point and draws 64 uA, so
    idle currents are read from a transient or from device currents.
 
+5.4 Tolerances of the channel transient
+   One conversion of sign+4.3 at tt (schematic) was rerun with looser
+   settings, against 489 CPU seconds at gear, reltol=1e-4 and the 50 ps
+   maximum step. The CPU time of one deck varies by up to 15% from run to
+   run on the shared machine.
+
+   ==================  ========  ===========  ==================
+   Setting             CPU (s)   Power (uW)   Sign to flash (ns)
+   ==================  ========  ===========  ==================
+   as used             489       731.913      1.59330
+   trtol=10            500       731.913      1.59330
+   itl4=40             494       731.825      1.59330
+   abstol=1e-10        462       731.876      1.59426
+   vntol=1e-5          480       732.771      1.59323
+   maximum step 200p   476       731.845      1.59438
+   reltol=1e-3         277       732.425      1.57429
+   ==================  ========  ===========  ==================
+
+   Only reltol saves much, and it moves the delay by 19 ps, so the channel
+   benches keep the settings as used.
+
+6. CDAC layout
+==============
 
 Figures in this section are from ``signoff run signoff/cdac.toml`` at
 ss_hot on the extracted array unless stated otherwise.
@@ -241,27 +295,10 @@ ss_hot on the extracted array unless stated otherwise.
 6.6 TopVia2 enclosure
    The TopMetal2 stubs first started 0.55 um from the centre of the
    TopVia2, which left 0.1 um of enclosure against the 0.5 um of TV2.d.
-=======
-5.4 Tolerances of the channel transient
-   One conversion of sign+4.3 at tt (schematic) was rerun with looser
-   settings, against 489 CPU seconds at gear, reltol=1e-4 and the 50 ps
-   maximum step. The CPU time of one deck varies by up to 15% from run to
-   run on the shared machine.
 
-   ==================  ========  ===========  ==================
-   Setting             CPU (s)   Power (uW)   Sign to flash (ns)
-   ==================  ========  ===========  ==================
-   as used             489       731.913      1.59330
-   trtol=10            500       731.913      1.59330
-   itl4=40             494       731.825      1.59330
-   abstol=1e-10        462       731.876      1.59426
-   vntol=1e-5          480       732.771      1.59323
-   maximum step 200p   476       731.845      1.59438
-   reltol=1e-3         277       732.425      1.57429
-   ==================  ========  ===========  ==================
-
-   Only reltol saves much, and it moves the delay by 19 ps, so the channel
-   benches keep the settings as used.
-
-6. CDAC layout
-=======
+6.7 Codes on the extracted array
+   With the extracted array in the channel, the comparator sees 0.73 of
+   the sampled signal instead of 0.80, the P top plate carries 18 fF more
+   to ground than the N one, and R is 0.84 % light. The conversion bench
+   at tt then gives +1, +1 and -1 LSB on three of its eight inputs, where
+   the schematic array gave 0 (``signoff sim ... conversion --corner tt``).

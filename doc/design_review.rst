@@ -13,7 +13,8 @@ The plan was reviewed by reading it against the requirements, once for
 ordinary operation, once for limits and mode changes and once for the
 budgets. The table below lists every finding with its failing case, its
 severity, the fix taken into the plan and the test or run that covers it.
-A second reading of the plan added R1 to R3. Where the covering test is
+A second reading of the plan added R1 to R3, and a review of the first
+channel added V1 to V7. Where the covering test is
 not built yet, the finding stands in ``signoff/pending`` under the key
 given.
 
@@ -132,6 +133,59 @@ given.
        fixed-seed unit mismatch and kT/C noise.
      - Not built yet: the model is listed in ``signoff/pending`` with this
        rule.
+   * - V1
+     - Comparator 4's threshold in tester mode lies 5.16 mV below the
+       comparator alone at tt. In the channel the taps t23 and t9 sit
+       389.92 mV apart, 3.8 mV short of 393.75 mV, and the tester-mode
+       threshold equals that difference, while alone the comparator sits
+       5.2 mV above its taps. The alone bench holds sclk 1 ns longer,
+       ends SEL 2.4 ns after firing and loads the ladder once.
+     - blocks the specification
+     - The alone bench must fire, hold and read the comparator as the
+       channel does (its edges, SEL until the next track, the THERM read
+       instant and default). Tried with the redrawn flash of
+       ``doc/design_notes.rst`` 3.11, which came within 1.5 to 2.3 mV at
+       tt in a partial bisection; not taken.
+     - ``threshold`` at every corner. Open in ``signoff/pending``.
+   * - V2
+     - ``flash_mc`` feeds the samplers' gate rails from a behavioural
+       source, and runs trapezoidal at reltol 1e-3 with a 1.5 ns track.
+     - costs margin
+     - The bench must use the bootstrap block and keep a shortcut only
+       where a run shows the same thresholds within 0.5 mV. On the
+       bootstrap block at the channel's integration one sample cost about
+       20 CPU minutes (3.11), against 2 CPU minutes a sample in the 60
+       CPU-minute budget.
+     - ``flash_mc`` at ss_cold. Open in ``signoff/pending``
+       (``flash_mc_boot_rail``).
+   * - V3
+     - At full scale the bootstrap's falling edge kicks a floating bottom
+       plate of an unselected set: 0.19 V beyond VDD (tt) and a top
+       plate at -0.37 V (ss_cold).
+     - overstress in normal use
+     - The reference TG must close at the sampling instant, while the
+       input switches are still on. With the redrawn flash (3.11) the top
+       plate row was met and 0.09 to 0.13 V of overstress was left; not
+       taken.
+     - ``flash_stress`` at every corner and at the crossed corners. Open
+       in ``signoff/pending``.
+   * - V4
+     - A decision without a deadline breaks the conversion: an input of
+       exactly 0 V at ss_cold leaves the sign metastable (code 64 against
+       512), a flash decision after the THERM read still switches its U
+       capacitor, a SAR decision that misses its clock leaves its
+       capacitor at VCM, and a default on one hold latch with a late
+       decision on the other drives both high.
+     - blocks the specification
+     - Every decision is frozen at one edge and takes a default there.
+       The SAR bits have it: at the fall of its clock an undecided bit is
+       taken as 0, DAC_EN drives its capacitor down and the code counts
+       it the same. The sign and flash deadlines with exclusive latches
+       were simulated (3.11) and not taken.
+     - ``tests/test_ctrl.py`` (ready that never rises, ready after the
+       fall); ``benches/sar_deadline.py`` at tt and ss_cold (1 LSB, no
+       row, outside CI). The sign and flash part is open in
+       ``signoff/pending`` (``decision_deadlines``).
    * - V5
      - A channel conversion of 55 ns cost about 600 CPU seconds, and the
        eight held inputs at four corners made a CI run of 62 minutes

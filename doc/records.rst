@@ -196,3 +196,43 @@ the locked corners. Both rows stand open in ``signoff/pending`` with
 these figures. The whole channel (clock gating included) was not run at
 the crossings, because one transient of four conversions costs about
 30 CPU minutes.
+
+3. SAR decision deadline (``make sar_deadline``)
+================================================
+
+The bench measures the R decision time on the whole channel, then
+converts an input of 64.5 LSB twice in one transient with the high time
+of the R cycle set so that the decision lands about 50 ps before the fall
+of its clock, then about 50 ps after it. The regeneration time constant
+of the SAR comparator alone is 28.1 ps at tt and 103.6 ps at ss_cold, and
+at tt the decision time stops growing at about 530 ps even at 0.1 uV, so
+the clock is moved rather than the input. The table gives one run at each
+corner on the schematic CDAC array, with a controller that still had a
+deadline register on the L bit, which drove nothing and was then removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R decision (ps)
+     - 50 ps before the fall
+     - 50 ps after the fall
+     - Worst error (LSB)
+     - CPU (s)
+   * - tt
+     - 388.8
+     - code 576, error 0
+     - code 575, error -1 (default taken)
+     - 1
+     - 940
+   * - ss_cold
+     - 774.5
+     - code 576, error 0
+     - code 575, error -1 (default taken)
+     - 1
+     - 921
+
+Both conversions stay within the 2 LSB of the conversion row. The bench
+has no row, because the two corners cost about 31 CPU minutes against the
+10 CPU minutes that the plan gives all deadline runs in CI.
+

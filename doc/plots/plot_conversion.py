@@ -34,7 +34,7 @@ def main(run=RUN, target=ROOT / "doc/plots/conversion_tt.png"):
     top.set_ylim(-80, 80)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("top_p - top_n (LSB)")
-    top.set_title("Conversion of +4.3 LSB at tt (schematic)")
+    top.set_title("Conversion of +4.3 LSB at tt (schematic, extracted CDAC)")
     bottom.plot(time_ns, sar_clock, linewidth=1.0, color="tab:orange")
     bottom.set_ylabel("sarclk (V)")
     bottom.set_xlabel("time (ns)")

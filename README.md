@@ -9,7 +9,9 @@ comparators sample twice, so both reference sets settle while the sign is
 decided, and their latches drive the CDAC's sign and unary capacitors
 directly. A SystemVerilog controller adds the raw weights (addition-only
 correction) and has a tester mode that shifts out the raw flash code and a
-redundancy-use flag.
+redundancy-use flag. The CDAC unit array is drawn common-centroid in the
+kit's MIM capacitors and every channel simulation uses its extracted
+netlist.
 
 ## 1. Block diagram
 
@@ -24,52 +26,108 @@ redundancy-use flag.
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the
-first-cut schematic, from one run of `.ci/run` on a fresh clone unless it
-says otherwise. Every figure is from a schematic simulation (the CDAC
-array is not drawn yet), and each names the run that made it.
+The table gives each row of the specification with its figure from one
+run of `.ci/run` on a fresh clone, the run of section 2.2. Rows that name the extracted
+CDAC simulate the array's extracted netlist (capacitance only) inside the
+channel; every other block is a schematic with junction areas and
+estimated wire loads. Errors are after correction.
 
-| Row | Limit | Figure (schematic) | Run | State |
+| Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 0 LSB | `.ci/run` on a fresh clone | met |
-| conversion: the same at every corner | 2 LSB | 0 LSB at tt, ss_hot, ss_cold and ff_hot | `.ci/run` on a fresh clone | met |
-| analog_power at tt | 1000 uW | 732 uW (ladder about 250 uW) | `.ci/run` on a fresh clone | met |
-| flash_offset_sigma, comparator 4, 30 samples at ss_cold | 8 mV | 6.2 mV | `.ci/run` on a fresh clone | met |
-| flash_in_range, 30 samples at ss_cold | 100 % | 38 % | `.ci/run` on a fresh clone | met |
-| sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | `.ci/run` on a fresh clone | met |
-| cdac_settling at ss_hot | 2.5 ns | 1.71 ns with the SAR comparator as load | `signoff sim ... cdac_settle --corner ss_hot`, after the CI run | met on the schematic; open in `cdac` until the array is drawn |
-| tester_threshold, comparator 4 | 3 mV | 5.16 mV at tt (389.94 mV in tester mode, 395.10 mV alone), 5.34 mV at ff_hot, 2.91 mV at ss_cold, outside the 6 mV bracket at ss_hot | `.ci/run` on a fresh clone | open |
+| conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
+| conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot | schematic, extracted CDAC | met |
+| analog_power at tt | 1000 uW | 729.8 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
+| flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 6.23 mV | schematic | met |
+| flash_in_range, 30 samples at ss_cold | 100 % | 38.3 % | schematic | met |
+| sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
+| cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
+| tester_threshold, comparator 4 | 3 mV | 4.59 mV at tt and ff_hot, 2.53 mV at ss_cold, a bracket end reached at ss_hot | schematic, extracted CDAC | open |
 | model_sndr, model_sndr_stretch, model_agreement | 54 dB, 56 dB, 2 LSB | none | model not built | open |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | none | controller bench and flow not built | open |
-| flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | `.ci/run` on a fresh clone | open |
-| flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | `.ci/run` on a fresh clone | open |
+| flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | schematic | open |
+| flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | schematic | open |
 
-Rows marked open stand in `signoff/pending` with their reason, together with
-the parts that are not built yet: the real-number model, the controller's
-bench around it and its OpenROAD flow, the drawn CDAC array and three of the
-four planted faults. The comparator noise is an estimate from .noise,
-because ngspice has no periodic noise analysis.
+Rows marked open stand in `signoff/pending` with their reason, together
+with the parts that are not built yet: the real-number model, the
+controller's bench around it and its OpenROAD flow, two of the four
+planted faults, the deadlines and defaults of the sign and flash
+decisions, the flash timing at ss_cold and the CI time. The comparator
+noise is an estimate from .noise, because ngspice has no periodic noise
+analysis.
 
-The CPU time of each bench at tt is given below, from the same run for
-conversion and threshold and from single-corner runs for the others.
+The channel has no feedback amplifier and no self-biased block: the SAR
+preamplifier mirrors the 10 uA of IBIAS. No stability or start-up row
+applies, and `sar_noise` prints the mirrored current at every corner: in
+the CI run the preamplifier drew 176 uA at ss_cold to 197 uA at ff_hot,
+18 times the 10 uA of IBIAS as designed.
 
-| Bench | CPU at tt | Note |
-|---|---|---|
-| conversion | 55 min | eight channel transients, run in parallel |
-| threshold | 15 min | comparator alone, then up to eight tester-mode transients in sequence |
-| flash_mc | about 2.7 min a sample | run at ss_cold only, 30 samples |
-| cdac_settle | about 1.5 min | |
-| sampler | about 20 s | `make sampler` only |
-| flash_stress | about 20 s | |
-| sar_noise | under 1 s | |
+### 2.1 Drawn CDAC array
 
-A whole CI run (`.ci/run` on a fresh clone) took 62 minutes of wall time (3703 s, about 400 CPU minutes) on the 8-core
-machine, above the 30-minute aim, because every channel transient runs at
-four corners.
+The array is drawn by `layout/cdac_array.py` (`make gds`) with IHP's cmim
+PCell: 32 x 32 units of 1.15 um on a 4.0 um pitch inside one ring of dummy
+units, 196.3 um x 142.8 um (28,032 um2) with its buses. Column pairs
+alternate P N N P, so each side owns 16 columns with its centroid at the
+array centre, and the upper half is the point image of the lower half.
+Each column's top plates are joined by a TopMetal1 strip, and the bottom
+plates by Metal3 tracks under the plates, so top plates and bottom-plate
+routes never cross inside the ring. The eight 32-unit groups have tracks
+of equal length. `signoff run signoff/cdac.toml` passes DRC and LVS and
+extracts the array.
+
+The table gives the extracted capacitance of each group between its
+bottom-plate net and its top plate, and its error against the
+schematic ratio with the unit taken from the whole side (2.449 fF). It is
+made by `python3 -m measure.weights build/extracted/cdac_array.spice`
+after `signoff extract signoff/cdac.toml cdac_array`.
+
+| Group | P (fF) | N (fF) | P error (%) | N error (%) |
+|---|---|---|---|---|
+| S | 548.95 | 548.94 | +0.079 | +0.105 |
+| U1 to U6 | 78.35 to 78.36 | 78.33 to 78.34 | -0.010 to -0.001 | -0.011 to -0.001 |
+| U7 | 78.48 | 78.45 | +0.148 | +0.148 |
+| R | 77.70 | 77.69 | -0.842 | -0.830 |
+| B4 | 39.10 | 39.07 | -0.204 | -0.245 |
+| B3 | 19.60 | 19.57 | +0.038 | -0.071 |
+| B2 | 9.86 | 9.81 | +0.623 | +0.176 |
+| B1 | 4.98 | 4.94 | +1.592 | +0.869 |
+| B0 | 2.49 | 2.47 | +1.499 | +0.962 |
+| D | 2.49 | 2.47 | +1.684 | +0.777 |
+
+R lies in the outermost rows and is 0.84 % (0.27 LSB) light. The top
+plates carry 66.4 fF (P) and 48.2 fF (N) to ground and 68.5 fF between
+them, so the comparator sees about 0.73 of the sampled signal at ss_hot
+(0.80 on the schematic array).
+
+![CDAC array](doc/plots/cdac_layout.png)
+
+### 2.2 CPU time
+
+The table gives the CPU time of each bench at tt from the CI run, against
+the budget of the plan. The command benches print their simulator CPU;
+for the others the wall time of the run is given. One run of the
+conversion bench is two transients of four back-to-back conversions.
+
+| Bench | CPU at tt | Budget | Note |
+|---|---|---|---|
+| conversion | 3419 s | about 1200 s (80 CPU minutes over four corners) | 3178 to 3569 s at the other corners; misses its budget |
+| threshold | 1455 s | about 375 s (25 CPU minutes over four corners) | comparator alone, then up to six tester-mode transients in sequence; misses its budget |
+| flash_mc | not printed | 60 CPU minutes for 30 samples | 30 samples at ss_cold only, 4.7 to 7.6 minutes of wall time a sample on the loaded machine (file times) |
+| cdac configuration | 129 s for its DRC, LVS, extraction, settling bench and fault | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
+| cdac_settle | about 2 minutes at ss_hot (wall) | | the planted fault's rerun took 123 s |
+| flash_stress | about 33 s (wall) | | |
+| sar_noise | about 1 s | | |
+
+A whole CI run (`.ci/run` on a fresh clone with an empty HOME) took
+4541 s (76 minutes) of wall time on the 8-core machine, against the
+30-minute aim. The conversion bench misses its budget after three
+recorded attempts (`doc/design_notes.rst` 5.4), the threshold bench
+misses its own, and CI misses its aim with them. This stands in
+`signoff/pending` as `ci_time`.
 
 The plot below shows the top-plate difference through the conversion of
-+4.3 LSB at tt (schematic, conversion bench at tt, `make plots`): the flash
-step at 22 ns, then seven SAR decisions that bring the difference to within
++4.3 LSB at tt (schematic with the extracted CDAC, drawn by
+`doc/plots/plot_conversion.py` from the CI run's conversion at tt): the
+flash step, then seven SAR decisions that bring the difference to within
 one LSB.
 
 ![Conversion at tt](doc/plots/conversion_tt.png)
@@ -83,17 +141,20 @@ failure stands in `signoff/pending`.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | benches at every corner, specification rows, planted faults |
+| `signoff` | benches at every corner, specification rows, DRC, LVS and extraction of the array, planted faults |
 | ngspice 45 with d_cosim | every transistor simulation |
 | Verilator (`ngspice vlnggen`) | the controller inside ngspice |
 | Icarus Verilog | the controller's unit testbench |
+| KLayout | drawing the CDAC array |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | models |
+| matplotlib | the conversion plot of `make plots` (not needed by CI) |
+| IHP SG13G2 kit under `$PDK_ROOT` | models and PCells |
 
-Build the controller for co-simulation and convert the eight held inputs at
-the typical corner:
+Build the controller for co-simulation and the array, and convert the
+eight held inputs at the typical corner:
 
-    make cosim
+    make cosim gds
     signoff sim signoff/logfoldsar.toml conversion --corner tt
 
 Run every test and the whole sign-off (this is what CI runs):
@@ -101,8 +162,9 @@ Run every test and the whole sign-off (this is what CI runs):
     make ci
 
 Longer runs are make targets whose results are kept in `doc/records.rst`:
-`make sampler` runs the sampler bench (Ron over 0 to 0.9 V and tracking HD3)
-at ss_cold, ss_hot and tt.
+`make sampler` runs the sampler bench (Ron over 0 to 0.9 V and tracking
+HD3) at the four corners, and `make crossed` runs the block benches at
+six crossed corners (`corners/crossed.toml`).
 
 ## 4. Interface
 
@@ -125,8 +187,10 @@ counted from the rising edge that starts it. Track ends on the falling edge
 at 6 ns, the sign detector fires on the rising edge at 8 ns and fires the
 flash, and the SAR comparator fires on the rising edges at 12 to 36 ns.
 Its cycle moves on falling edges, and bit latch k is open while its cycle,
-CLK and CMP_READY are all high. The flash is read on the rising edge at
-12 ns. Track restarts on the falling edge at 38 ns, and the corrected code
+CLK and CMP_READY are all high. A bit still undecided at the fall of its
+clock is taken as 0: DAC_EN is asserted with DAC_UP low, the code counts
+0, and a later decision cannot change it. The flash is read on the rising
+edge at 12 ns. Track restarts on the falling edge at 38 ns, and the corrected code
 
     DOUT = 448 S + 64 (c1 + ... + c7) + 64 R + 32 B4 + 16 B3 + 8 B2 + 4 B1 + 2 B0 + L
 
@@ -152,10 +216,12 @@ reset.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `logfoldsar_core.sp` above them |
+| `layout/` | the drawing script of the CDAC array |
 | `rtl/` | the controller `logfoldsar_ctrl.sv` |
 | `cosim/` | the one-vector wrapper that `vlnggen` compiles for d_cosim |
 | `benches/` | ngspice decks and command benches run by `signoff` |
-| `measure/` | measurement code: code error, bisection, spectrum, noise integration, ngspice runner |
+| `measure/` | measurement code: code error, bisection, spectrum, noise integration, array weights, ngspice runner |
 | `signoff/` | configurations, the locked limits and `pending` |
+| `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `tests/` | pytest tests, the controller testbench, planted faults |
 | `doc/` | design review, design notes, records |
