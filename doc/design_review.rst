@@ -54,7 +54,8 @@ given.
      - The cycle moves on the falling edge. Latch k is open while its
        cycle, CLK and the comparator's ready are high.
      - ``tests/test_ctrl.py::test_ready_with_no_delay`` (ready with no
-       delay after the edge); ``conversion`` at ff_hot.
+       delay after the edge); ``logic_bench`` (the same around the model);
+       ``conversion`` at ff_hot.
    * - F4
      - The ladder's current through shared references shortens the CDAC
        span by 0.17 %, 0.7 LSB at +T7, and S switching moves comparator
@@ -71,7 +72,9 @@ given.
      - RED compares the SAR part with the nominal interval of the flash
        state.
      - ``tests/test_ctrl.py`` (-FS, +FS, +500 LSB, a forced sign error
-       and a missed c1); ``tests/test_codes.py``.
+       and a missed c1); ``tests/test_codes.py``; ``logic_bench`` (both
+       bounds of every nominal interval and one step past each, read in
+       tester frames, with the planted fault ``red_interval_bound``).
    * - F6
      - 30 runs of 15 thresholds count at 3.84 sigma, and the SAR
        comparator's offset uses the same range: 55 mV of 56.25 mV.
@@ -183,7 +186,8 @@ given.
        it the same. The sign and flash deadlines with exclusive latches
        were simulated (3.11) and not taken.
      - ``tests/test_ctrl.py`` (ready that never rises, ready after the
-       fall); ``benches/sar_deadline.py`` at tt and ss_cold (1 LSB, no
+       fall); ``logic_bench`` (no ready for R, B4, B2, B0 and L around the
+       model); ``benches/sar_deadline.py`` at tt and ss_cold (1 LSB, no
        row, outside CI). The sign and flash part is open in
        ``signoff/pending`` (``decision_deadlines``).
    * - V5

@@ -43,14 +43,18 @@ estimated wire loads. Errors are after correction.
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
 | tester_threshold, comparator 4 | 3 mV | 4.59 mV at tt and ff_hot, 2.53 mV at ss_cold, a bracket end reached at ss_hot | schematic, extracted CDAC | open |
 | model_sndr, model_sndr_stretch, model_agreement | 54 dB, 56 dB, 2 LSB | none | model not built | open |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | none | controller bench and flow not built | open |
+| logic_bench: failures of the controller's bench around the model | 0 | 0 | model at ideal parameters, controller RTL | met |
+| logic_reset: controller outputs unknown after reset | 0 | 0 | model at ideal parameters, controller RTL | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | flow not built | open |
 | flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | schematic | open |
 | flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | schematic | open |
 
-Rows marked open stand in `signoff/pending` with their reason, together
+The two controller rows come from `signoff sim signoff/logfoldsar.toml
+logic_bench --corner tt`, not from the CI run. Rows marked open stand in
+`signoff/pending` with their reason, together
 with the parts that are not built yet: the real-number model, the
-controller's bench around it and its OpenROAD flow, two of the four
-planted faults, the deadlines and defaults of the sign and flash
+controller's OpenROAD flow, the planted circuit fault that moves the
+model, the deadlines and defaults of the sign and flash
 decisions, the flash timing at ss_cold and the CI time. The comparator
 noise is an estimate from .noise, because ngspice has no periodic noise
 analysis.
@@ -115,7 +119,8 @@ conversion bench is two transients of four back-to-back conversions.
 | cdac configuration | 129 s for its DRC, LVS, extraction, settling bench and fault | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
 | cdac_settle | about 2 minutes at ss_hot (wall) | | the planted fault's rerun took 123 s |
 | flash_stress | about 33 s (wall) | | |
-| sar_noise | about 1 s | | |
+| sar_noise | about 1 s | |
+| logic_bench | 2.3 s (`signoff sim` at tt) | part of the 40 CPU minutes for the model, flow and faults | one Icarus run of 300 steps | |
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME) took
 4541 s (76 minutes) of wall time on the 8-core machine, against the
@@ -144,7 +149,7 @@ failure stands in `signoff/pending`.
 | `signoff` | benches at every corner, specification rows, DRC, LVS and extraction of the array, planted faults |
 | ngspice 45 with d_cosim | every transistor simulation |
 | Verilator (`ngspice vlnggen`) | the controller inside ngspice |
-| Icarus Verilog | the controller's unit testbench |
+| Icarus Verilog | the controller's unit testbench and its bench around the model |
 | KLayout | drawing the CDAC array |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests |
@@ -219,7 +224,7 @@ reset.
 | `layout/` | the drawing script of the CDAC array |
 | `rtl/` | the controller `logfoldsar_ctrl.sv` |
 | `cosim/` | the one-vector wrapper that `vlnggen` compiles for d_cosim |
-| `benches/` | ngspice decks and command benches run by `signoff` |
+| `benches/` | ngspice decks, the controller's Icarus testbench and the command benches run by `signoff` |
 | `measure/` | measurement code: code error, bisection, spectrum, noise integration, array weights, ngspice runner |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
