@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// logfoldsar_ctrl.sv  conversion controller, SAR bit latches, correction
+// logfoldsar_ctrl.sv  conversion controller, SAR bit registers, correction
 // ---------------------------------------------------------------------------
 
 module logfoldsar_ctrl (
@@ -62,83 +62,110 @@ module logfoldsar_ctrl (
     // Phases, falling edge
     // -----------------------------------------------------------------------
     // Every phase and the SAR cycle move on the falling edge, while the
-    // comparators are in reset, so an open bit latch never sees the next
-    // decision.  Track restarts on the falling edge after the last
-    // comparison, two nanoseconds before the code is registered.  In reset
-    // every switch is open, so the bootstraps charge before the first track.
-    logic [2:0] cycle;
+    // comparators are in reset, so that a ready rising with the clock finds
+    // its cycle already selected.  Track restarts on the falling edge after
+    // the last comparison, two nanoseconds before the code is registered.
+    // In reset every switch is open, so the bootstraps charge before the
+    // first track.
+    logic [6:0] sar_cycle;
+    logic       decision_clear;
 
     always_ff @(negedge CLK or posedge reset)
         if (reset) begin
-            TRACK <= 1'b0;
-            FLASH <= 1'b0;
-            SAR   <= 1'b0;
-            cycle <= 3'd0;
+            TRACK          <= 1'b0;
+            FLASH          <= 1'b0;
+            SAR            <= 1'b0;
+            sar_cycle      <= '0;
+            decision_clear <= 1'b1;
         end else begin
             if (count == 4'd1) begin
-                TRACK <= 1'b0;
-                FLASH <= 1'b1;
+                TRACK          <= 1'b0;
+                FLASH          <= 1'b1;
+                decision_clear <= 1'b0;
             end
             if (count == 4'd2) begin
-                FLASH <= 1'b0;
-                SAR   <= ~tester;
-                cycle <= 3'd0;
+                FLASH     <= 1'b0;
+                SAR       <= ~tester;
+                sar_cycle <= {6'd0, ~tester};
             end else if (SAR) begin
-                cycle <= cycle + 3'd1;
+                sar_cycle <= {sar_cycle[5:0], 1'b0};
             end
             if (last_clock) begin
-                TRACK <= 1'b1;
-                SAR   <= 1'b0;
+                TRACK          <= 1'b1;
+                SAR            <= 1'b0;
+                decision_clear <= 1'b1;
             end
         end
 
     // -----------------------------------------------------------------------
-    // SAR bit latches
+    // SAR decisions, rising edge of CMP_READY
     // -----------------------------------------------------------------------
-    // Latch k is transparent while its cycle, CLK and the comparator's
-    // ready are all high, so its capacitor switches as soon as the
-    // comparator decides.  Track clears them.
-    logic [6:0] bit_open;
-    logic [6:0] bit_set;
+    // CMP_READY, gated with CLK, clocks one register a bit, which is set by
+    // the ready of its own cycle.  The gate keeps a ready that rises after
+    // the fall out of the cycle selected on that fall, and only delays one
+    // that reaches it ahead of CLK.  The registers are held clear through
+    // reset and from the start of track by decision_clear, which is
+    // released on a falling edge.
+    logic       decision_clock;
+    logic [6:0] decided;
+
+    assign decision_clock = CMP_READY & CLK;
+
+    always_ff @(posedge decision_clock or posedge decision_clear)
+        if (decision_clear) decided <= '0;
+        else                decided <= decided | sar_cycle;
+
+    // -----------------------------------------------------------------------
+    // Decision value
+    // -----------------------------------------------------------------------
+    // CMP_READY rises with the first comparator output to move, and the
+    // other one follows up to about 0.1 ns later at ss_cold, so CMP_P is
+    // not settled at the ready edge and is not sampled there.  A changed
+    // decision always moves the rising output first, so with the previous
+    // decision known CMP_P and CMP_N give the new one at once.  DAC_UP of
+    // the bit in its cycle follows it before DAC_EN rises, which keeps
+    // CMP_READY out of that path.
+    logic       previous_up;
+    logic       decision_up;
     logic [6:0] bit_value;
+    logic [6:0] bit_now;
+    logic [6:0] bit_up;
 
-    for (genvar k = 0; k < 7; k++) begin : g_bit
-        assign bit_open[k] = SAR && (cycle == 3'(k)) && CLK && CMP_READY && (CMP_P ^ CMP_N);
-
-        always_latch
-            if (TRACK || reset) begin
-                bit_set[k]   = 1'b0;
-                bit_value[k] = 1'b0;
-            end else if (bit_open[k]) begin
-                bit_set[k]   = 1'b1;
-                bit_value[k] = CMP_P;
-            end
-    end
+    assign decision_up = CMP_P & ~(previous_up & CMP_N);
+    assign bit_now     = (sar_cycle & decided & {7{decision_up}}) | bit_value;
+    assign bit_up      = (sar_cycle & {7{decision_up}}) | bit_value;
 
     // -----------------------------------------------------------------------
-    // Decision deadline, falling edge
+    // Bit values and decision deadline, falling edge
     // -----------------------------------------------------------------------
-    // A bit still undecided at the fall of its clock is taken as 0: its
-    // capacitor is driven down, as the code counts it.  A decision that
-    // slow had a small input, so the later bits bring the residue back to
-    // about one LSB.  The latch is closed from that edge on, so a late
-    // decision cannot change the bit.  L drives no capacitor and is
-    // counted 0 by the code already.
+    // Each bit is frozen at the fall of its clock and holds 0 until then.
+    // A bit still undecided there is taken as 0: bit_missed drives its
+    // capacitor down, as the code counts it, and a later ready finds the
+    // cycle gone.  A decision that slow had a small input, so the later
+    // bits bring the residue back to about one LSB.  L drives no capacitor
+    // and is counted 0 by the code already.
     logic [5:0] bit_missed;
 
     always_ff @(negedge CLK or posedge reset)
-        if (reset)
-            bit_missed <= '0;
-        else if (TRACK)
-            bit_missed <= '0;
-        else
-            for (int k = 0; k < 6; k++)
-                if (SAR && cycle == 3'(k) && !bit_set[k]) bit_missed[k] <= 1'b1;
+        if (reset) begin
+            previous_up <= 1'b0;
+            bit_value   <= '0;
+            bit_missed  <= '0;
+        end else begin
+            previous_up <= CMP_P;
+            if (last_clock) begin
+                bit_value  <= '0;
+                bit_missed <= '0;
+            end else begin
+                bit_value  <= bit_now;
+                bit_missed <= bit_missed | (sar_cycle[5:0] & ~decided[5:0]);
+            end
+        end
 
     // R, B4..B0 drive the CDAC; the seventh decision (L) does not
     for (genvar k = 0; k < 6; k++) begin : g_dac
-        assign DAC_EN[5-k] = bit_set[k] | bit_missed[k];
-        assign DAC_UP[5-k] = bit_value[k];
+        assign DAC_EN[5-k] = decided[k] | bit_missed[k];
+        assign DAC_UP[5-k] = bit_up[k];
     end
 
     // -----------------------------------------------------------------------
@@ -160,10 +187,29 @@ module logfoldsar_ctrl (
         end
 
     // -----------------------------------------------------------------------
+    // Decision capture, falling edge
+    // -----------------------------------------------------------------------
+    // The seven bits are taken on the falling edge that restarts track,
+    // ahead of their clear, and the code is formed from them on the next
+    // rising edge.
+    logic [6:0] sar_part;
+    logic       code_valid;
+
+    always_ff @(negedge CLK or posedge reset)
+        if (reset) begin
+            sar_part   <= '0;
+            code_valid <= 1'b0;
+        end else begin
+            code_valid <= last_clock && SAR;
+            if (last_clock && SAR)
+                sar_part <= {bit_now[0], bit_now[1], bit_now[2], bit_now[3],
+                             bit_now[4], bit_now[5], bit_now[6]};
+        end
+
+    // -----------------------------------------------------------------------
     // Addition-only correction
     // -----------------------------------------------------------------------
     logic [2:0] ones;
-    logic [6:0] sar_part;
     logic [9:0] code;
     logic       redundancy_used;
 
@@ -172,9 +218,6 @@ module logfoldsar_ctrl (
         for (int j = 1; j <= 7; j++)
             ones = ones + 3'(therm_q[j]);
     end
-
-    assign sar_part = {bit_value[0], bit_value[1], bit_value[2], bit_value[3],
-                       bit_value[4], bit_value[5], bit_value[6]};
 
     assign code = (sign_q ? 10'd448 : 10'd0) + {1'b0, ones, 6'd0} + {3'd0, sar_part};
 
@@ -186,31 +229,12 @@ module logfoldsar_ctrl (
         else                              redundancy_used = (sar_part < 7'd32) || (sar_part > 7'd95);
 
     // -----------------------------------------------------------------------
-    // Code capture and redundancy flag
+    // Code register and redundancy flag
     // -----------------------------------------------------------------------
-    // The code is taken on the falling edge that restarts track, ahead of
-    // the clear of the bit latches, and registered on the next rising edge.
-    logic [9:0] code_q;
-    logic       code_valid;
-    logic       redundancy_used_q;
-    logic       red;
-    logic       frame_load;
+    logic red;
+    logic frame_load;
 
     assign frame_load = tester && (count == 4'd2);
-
-    always_ff @(negedge CLK or posedge reset)
-        if (reset) begin
-            code_q            <= 10'd0;
-            redundancy_used_q <= 1'b0;
-            code_valid        <= 1'b0;
-        end else begin
-            code_valid <= 1'b0;
-            if (last_clock && SAR) begin
-                code_q            <= code;
-                redundancy_used_q <= redundancy_used;
-                code_valid        <= 1'b1;
-            end
-        end
 
     always_ff @(posedge CLK or posedge reset)
         if (reset) begin
@@ -218,13 +242,11 @@ module logfoldsar_ctrl (
             DRDY <= 1'b0;
             red  <= 1'b0;
         end else begin
-            DRDY <= 1'b0;
-            if (code_valid) begin
-                DOUT <= code_q;
-                DRDY <= 1'b1;
-            end
-            if (code_valid && redundancy_used_q) red <= 1'b1;
-            else if (frame_load)                 red <= 1'b0;
+            DRDY <= code_valid;
+            if (code_valid)
+                DOUT <= code;
+            if (code_valid && redundancy_used) red <= 1'b1;
+            else if (frame_load)               red <= 1'b0;
         end
 
     // -----------------------------------------------------------------------
