@@ -119,7 +119,7 @@ module logfoldsar_ctrl (
     // Decision value
     // -----------------------------------------------------------------------
     // CMP_READY rises with the first comparator output to move, and the
-    // other one follows up to about 0.1 ns later at ss_cold, so CMP_P is
+    // other one follows up to 0.12 ns later at ss_cold, so CMP_P is
     // not settled at the ready edge and is not sampled there.  A changed
     // decision always moves the rising output first, so with the previous
     // decision known CMP_P and CMP_N give the new one at once.  DAC_UP of
@@ -129,11 +129,11 @@ module logfoldsar_ctrl (
     logic       decision_up;
     logic [6:0] bit_value;
     logic [6:0] bit_now;
-    logic [6:0] bit_up;
+    logic [5:0] bit_up;
 
     assign decision_up = CMP_P & ~(previous_up & CMP_N);
     assign bit_now     = (sar_cycle & decided & {7{decision_up}}) | bit_value;
-    assign bit_up      = (sar_cycle & {7{decision_up}}) | bit_value;
+    assign bit_up      = (sar_cycle[5:0] & {6{decision_up}}) | bit_value[5:0];
 
     // -----------------------------------------------------------------------
     // Bit values and decision deadline, falling edge
