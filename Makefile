@@ -11,7 +11,7 @@ KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds test signoff ci sampler crossed sar_deadline plots pending clean
+.PHONY: all cosim gds flow test signoff ci sampler crossed sar_deadline plots pending clean
 
 all: cosim gds
 
@@ -35,6 +35,12 @@ $(GDS): layout/cdac_array.py
 	test -f $@
 
 gds: $(GDS)
+
+# ===========================================================================
+# Controller through the OpenROAD flow, run folder build/flow
+# ===========================================================================
+flow:
+	$(PYTHON) flow/run.py
 
 # ===========================================================================
 # Tests: measurement code and controller
