@@ -302,3 +302,55 @@ ss_hot on the extracted array unless stated otherwise.
    to ground than the N one, and R is 0.84 % light. The conversion bench
    at tt then gives +1, +1 and -1 LSB on three of its eight inputs, where
    the schematic array gave 0 (``signoff sim ... conversion --corner tt``).
+
+7. Controller and its flow
+==========================
+
+Figures in this section are from the flow bench (``make flow``) after
+routing and extraction unless stated otherwise.
+
+7.1 Bit latches could not be timed
+   Each SAR bit was a latch enabled by its cycle, CLK and CMP_READY, so
+   OpenSTA took CMP_READY for clock network and a bound from CMP_READY to
+   DAC_EN matched no path. The bits are now registers. CMP_READY, gated
+   with CLK, clocks one register a bit, and the path from CMP_READY to
+   DAC_EN is one gate, a register and one gate: 0.83 ns at the slow corner
+   with the drivers' 47 fF and a 5 % derate, against the 0.2 ns that the
+   co-simulation's bridges assumed. The bridges now carry 0.9 ns.
+
+7.2 CMP_P follows CMP_READY
+   Ready and the comparator's SR outputs leave the same NAND stage. In the
+   comparator's transient deck with crossing times added (schematic, run
+   at ff_hot, tt and ss_cold) the output that rises crosses VDD/2 7 to
+   14 ps after ready and the one that falls 50 to 115 ps after it, so a
+   register clocked by CMP_READY would sample CMP_P before it moves and
+   keep the previous decision. The value is taken from CMP_P
+   and CMP_N with the previous decision, which tells which output moves
+   first, and frozen on the falling edge.
+
+7.3 Late ready in the next cycle
+   With the cycle alone selecting the register, a ready 50 ps after the
+   fall set the register of the next cycle, whose capacitor then moved
+   before its own comparison (two failures in the controller's testbench,
+   ready after the fall). The ready is gated with CLK.
+
+7.4 CLK as data
+   Gating the register's input with CLK instead of its clock put CLK
+   through the clock tree into the data path, 0.6 ns at the slow corner,
+   behind a fast ready that would then be lost. The floorplan repair also
+   sized the shared clock inverter of the falling-edge registers as data
+   (inv_16), and the clones of it left a 0.8 ns tree. In the clock path
+   the gate only delays a ready that arrives ahead of CLK.
+
+7.5 Clock gate and tree
+   A tree built under the gate added 0.3 ns for seven registers, and the
+   gate at drive 1 took 0.3 ns, because timing repair does not size clock
+   network. The tree is built for CLK alone and the gate is set to drive 2
+   before it (``flow/ready_gate.tcl``), 0.19 ns. A tree with non-default
+   rules stopped the repair after it with ODB-0445.
+
+7.6 Recovery against the reset synchroniser
+   The decision registers were first cleared by reset or TRACK, and the
+   recovery check from the synchroniser's rising edge to the CMP_READY
+   edge 0.7 ns later failed by 0.72 ns. The clear is now its own register,
+   set in reset and released on the falling edge that ends track.

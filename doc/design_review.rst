@@ -51,8 +51,8 @@ given.
      - The SAR cycle moving on the rising edge lets the next decision
        into the previous bit latch at ff, an error of 33 to 65 LSB.
      - blocks the specification
-     - The cycle moves on the falling edge. Latch k is open while its
-       cycle, CLK and the comparator's ready are high.
+     - The cycle moves on the falling edge. The register of bit k takes
+       the comparator's ready only in its cycle and while CLK is high.
      - ``tests/test_ctrl.py::test_ready_with_no_delay`` (ready with no
        delay after the edge); ``conversion`` at ff_hot.
    * - F4
@@ -118,11 +118,14 @@ given.
        settling that may need 2.5 ns, while the co-simulation assumes
        0.2 ns and a 4 ns clock constraint shows positive slack.
      - blocks the specification
-     - The flow constrains CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP
-       to the 0.2 ns bridge delay at the slow corner with the real output
-       load, and flow_setup_slack includes these paths.
-     - Not built yet: the flow is listed in ``signoff/pending`` with this
-       rule.
+     - The SAR bits are registers set by CMP_READY gated with CLK, so the
+       path can be timed (``doc/design_notes.rst`` 7.1). The flow bounds
+       CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by 0.9 ns at the
+       slow corner with the drivers' 47 fF, and the co-simulation's
+       bridges carry the same 0.9 ns.
+     - The ``flow`` bench: flow_setup_slack includes these paths, and the
+       bench fails when the report holds no path from CMP_READY to DAC_EN.
+       ``conversion`` with the 0.9 ns bridges.
    * - R3
      - With capacitor weights from the schematic, a drawn S group 0.5 %
        light moves codes by 1.1 LSB on either side of zero, which the

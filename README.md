@@ -145,6 +145,7 @@ failure stands in `signoff/pending`.
 | ngspice 45 with d_cosim | every transistor simulation |
 | Verilator (`ngspice vlnggen`) | the controller inside ngspice |
 | Icarus Verilog | the controller's unit testbench |
+| OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD | the controller from RTL to routing (`make flow`) |
 | KLayout | drawing the CDAC array |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests |
@@ -178,7 +179,7 @@ The analog top level (`circuits/logfoldsar_core.sp`) has the pins below.
 | IBIAS | in | 10 uA into the chip for the SAR preamplifier |
 | CLK | in | 250 MHz bench clock |
 | TRACK, FLASH, SAR | in | phases from the controller |
-| DAC_EN[5:0], DAC_UP[5:0] | in | R and B4..B0 drivers, from the controller's bit latches |
+| DAC_EN[5:0], DAC_UP[5:0] | in | R and B4..B0 drivers, from the controller's bit registers |
 | SIGN, THERM[7:1] | out | held flash decisions, valid from the rising edge at 12 ns to the next track |
 | CMP_P, CMP_N, CMP_READY | out | SAR comparator: input above the DAC, below it, decided |
 
@@ -186,17 +187,35 @@ The controller (`rtl/logfoldsar_ctrl.sv`) runs a conversion in ten clocks,
 counted from the rising edge that starts it. Track ends on the falling edge
 at 6 ns, the sign detector fires on the rising edge at 8 ns and fires the
 flash, and the SAR comparator fires on the rising edges at 12 to 36 ns.
-Its cycle moves on falling edges, and bit latch k is open while its cycle,
-CLK and CMP_READY are all high. A bit still undecided at the fall of its
-clock is taken as 0: DAC_EN is asserted with DAC_UP low, the code counts
-0, and a later decision cannot change it. The flash is read on the rising
-edge at 12 ns. Track restarts on the falling edge at 38 ns, and the corrected code
+Its cycle moves on falling edges. A decision is recorded by a register
+that CMP_READY, gated with CLK, sets in the bit's own cycle, and DAC_EN
+follows that register through one gate. DAC_UP of the bit in its cycle
+follows CMP_P and CMP_N, and every bit is frozen on the falling edge that
+ends its cycle. A bit still undecided at the fall of its clock is taken
+as 0: DAC_EN is asserted with DAC_UP low, the code counts 0, and a later
+decision cannot change it. The flash is read on the rising edge at 12 ns.
+Track restarts on the falling edge at 38 ns, and the corrected code
 
     DOUT = 448 S + 64 (c1 + ... + c7) + 64 R + 32 B4 + 16 B3 + 8 B2 + 4 B1 + 2 B0 + L
 
 is registered with a one-clock DRDY strobe on the rising edge at 40 ns. In
 reset every switch is open, so the bootstraps charge before the first
 track.
+
+The table lists the registers of the SAR bits.
+
+| Register | Clock | Content |
+|---|---|---|
+| sar_cycle[6:0] | falling edge of CLK | the cycle, one-hot over R, B4..B0 and L |
+| decided[6:0] | rising edge of CMP_READY while CLK is high | decision k came in its cycle; cleared from the start of track and in reset |
+| bit_value[6:0] | falling edge of CLK | bit k, frozen at the fall of its clock |
+| bit_missed[5:0] | falling edge of CLK | bit k undecided at that fall: DAC_EN asserted, DAC_UP low |
+| previous_up | falling edge of CLK | the comparator's last decision, which tells which output moves first |
+
+From a rising edge of CMP_READY to DAC_EN the routed controller takes
+0.83 ns at the slow corner with the drivers' load of 47 fF and a 5 %
+derate (flow bench, routed and extracted). The co-simulation's bridges
+carry 0.9 ns, the bound that the flow holds.
 
 In tester mode (TEST high at the start of a conversion) a conversion takes
 12 clocks. The frame below leaves on TDO on the rising edges at 12 to 44 ns,
@@ -218,9 +237,10 @@ reset.
 | `circuits/` | one SPICE subcircuit a block, `logfoldsar_core.sp` above them |
 | `layout/` | the drawing script of the CDAC array |
 | `rtl/` | the controller `logfoldsar_ctrl.sv` |
+| `flow/` | the controller's OpenROAD flow: script, configuration, constraints, timing report |
 | `cosim/` | the one-vector wrapper that `vlnggen` compiles for d_cosim |
 | `benches/` | ngspice decks and command benches run by `signoff` |
-| `measure/` | measurement code: code error, bisection, spectrum, noise integration, array weights, ngspice runner |
+| `measure/` | measurement code: code error, bisection, spectrum, noise integration, array weights, ngspice runner, flow reports |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `tests/` | pytest tests, the controller testbench, planted faults |
