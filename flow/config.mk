@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # config.mk  controller in the OpenROAD flow, ihp-sg13g2 platform
 # ---------------------------------------------------------------------------
-# flow/run.py passes the Liberty corners, the track and routing files and
-# the run folder on the command line.
 
 export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
@@ -13,6 +11,8 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/logfoldsar_ctrl.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/logfoldsar_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The Liberty files of both corners, the track and routing files and the
+# run folder come from flow/run.py
 export CORNERS = slow fast
 
 # ===========================================================================
