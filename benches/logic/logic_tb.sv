@@ -288,15 +288,13 @@ module logic_tb;
                     DOUT === dout && DRDY === drdy && TDO === tdo && TSYNC === tsync);
     endtask
 
-    // Bit k (0 for R) drives DAC_EN[5 - k].  It must be off from 4 ns to its
-    // own rising edge, and set from the fall of its clock to the end of the
-    // SAR phase, with DAC_UP its decision or 0 if none came.
+    // Bit k (0 for R) drives DAC_EN[5 - k].  It must be off through track
+    // and up to its own rising edge, and set from the fall of its clock to
+    // the end of the SAR phase, with DAC_UP its decision or 0 if none came.
     task automatic check_drivers(input bit tester, input integer h);
         for (int k = 0; k < 6; k++) begin
-            if (h < 2) continue;
-            if (tester || h <= 5 + 2 * k) begin
-                expect_value($sformatf("DAC_EN[%0d] before its decision, half %0d", 5 - k, h),
-                             dac_en[5 - k], 0);
+            if (tester || h <= 5 + 2 * k || h == 2 * NORMAL_CLOCKS - 1) begin
+                expect_value($sformatf("DAC_EN[%0d] off, half %0d", 5 - k, h), dac_en[5 - k], 0);
             end else if (h >= 7 + 2 * k && h <= 2 * NORMAL_CLOCKS - 2) begin
                 expect_value($sformatf("DAC_EN[%0d] after its decision, half %0d", 5 - k, h),
                              dac_en[5 - k], 1);
