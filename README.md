@@ -119,8 +119,8 @@ conversion bench is two transients of four back-to-back conversions.
 | cdac configuration | 129 s for its DRC, LVS, extraction, settling bench and fault | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
 | cdac_settle | about 2 minutes at ss_hot (wall) | | the planted fault's rerun took 123 s |
 | flash_stress | about 33 s (wall) | | |
-| sar_noise | about 1 s | |
-| logic_bench | 3.3 s (`signoff sim` at tt) | part of the 40 CPU minutes for the model, flow and faults | one Icarus run of 300 steps | |
+| sar_noise | about 1 s | | |
+| logic_bench | 3.3 s (`signoff sim` at tt) | part of the 40 CPU minutes for the model, flow and faults | one Icarus run of 300 steps |
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME) took
 4541 s (76 minutes) of wall time on the 8-core machine, against the
