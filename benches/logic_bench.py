@@ -21,7 +21,7 @@ MODEL = ROOT / "model" / "logfoldsar_model.sv"
 TESTBENCH = ROOT / "benches" / "logic" / "logic_tb.sv"
 IDEAL_PARAMS = ROOT / "tests" / "cases" / "model_ideal.params"
 
-# The whole plan runs in about a second; the time-out only guards
+# The whole plan runs in a few seconds; the time-out only guards
 # against a hung simulator.
 HANG_GUARD_S = 600
 SHOWN_LINES = 40
