@@ -19,6 +19,7 @@ COSIM = ROOT / "build" / "cosim" / "logfoldsar_cosim.so"
 # runs many at once. The time-out only guards against a hung simulator.
 HANG_GUARD_S = 5400
 CORE = ROOT / "circuits" / "logfoldsar_core.sp"
+FLASH = ROOT / "circuits" / "folding_flash.sp"
 
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
@@ -103,6 +104,7 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         f"* {title}",
         f".include {context['header']}",
         f".include {context['netlist']}",
+        f".include {FLASH}",
         f".include {CORE}",
         "",
         "* supplies and bench references",

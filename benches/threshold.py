@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# threshold.py    comparator 4 threshold: alone, then in tester mode
+# threshold.py    comparator 4 threshold: direct, then in tester mode
 # ----------------------------------------------------------------------
 
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
-import flash_alone  # noqa: E402
+import flash_direct  # noqa: E402
 from channel import codes, spice  # noqa: E402
 from measure import bisect  # noqa: E402
 
@@ -18,6 +18,7 @@ STEPS = 6
 # frame order after TSYNC: SIGN, THERM[7], ..., THERM[1], RED
 FRAME_BIT = {"sign": 0, **{f"therm{j}": 8 - j for j in range(1, 8)}, "red": 8}
 COMPARATOR = 4
+NOMINAL_MV = 56.25 * (2 * COMPARATOR - 1)
 
 
 def frame_bit(rows, name):
@@ -30,13 +31,13 @@ def frame_bit(rows, name):
     return codes.value_at(rows, "tdo", sample)
 
 
-def tester_decision(context, vin_mv, step):
+def tester_decision(context, vin_mv, step, probes="", names=(), saves=()):
     folder = context["folder"] / f"tester_{step:02d}"
     stop = channel.START + (4 + FRAME_BIT[f"therm{COMPARATOR}"]) * channel.PERIOD
-    text = channel.deck(context, 1e-3 * vin_mv, stop, test=True,
+    text = channel.deck(context, 1e-3 * vin_mv, stop, test=True, probes=probes, saves=saves,
                         title=f"tester mode at {vin_mv:.4f} mV")
-    spice.run_text(text, folder, timeout_s=channel.HANG_GUARD_S)
-    return frame_bit(channel.read_events(folder), f"therm{COMPARATOR}")
+    figures = spice.run_text(text, folder, names=names, timeout_s=channel.HANG_GUARD_S)
+    return frame_bit(channel.read_events(folder), f"therm{COMPARATOR}"), figures
 
 
 def main():
@@ -44,14 +45,19 @@ def main():
     if not channel.COSIM.is_file():
         raise spice.SpiceError(f"controller not built: {channel.COSIM} (make cosim)")
 
-    alone_mv = flash_alone.threshold_mv(context["header"], context["netlist"],
-                                        context["folder"] / "alone")
-    print(f"alone_threshold_mv = {alone_mv:.4f}")
+    # The direct bench replays the phase edges of a tester-mode conversion
+    # at the nominal threshold, so that the flash is fired as in the channel.
+    probes, names, saves = flash_direct.edge_probes(context["vdd"])
+    _, figures = tester_decision(context, NOMINAL_MV, 0, "\n".join(probes), names, saves)
+    times, read_s = flash_direct.edges_from(figures, names)
+    direct_mv = flash_direct.threshold_mv(context, times, read_s, context["folder"] / "direct",
+                                          NOMINAL_MV)
+    print(f"direct_threshold_mv = {direct_mv:.4f}")
 
-    step = [0]
+    step = [1]
 
     def decide(vin_mv):
-        decision = tester_decision(context, vin_mv, step[0])
+        decision, _ = tester_decision(context, vin_mv, step[0])
         step[0] += 1
         return decision
 
@@ -60,11 +66,11 @@ def main():
     # fails the row.
     thresholds, _, _ = bisect.bisect_all(
         lambda values: [decide(float(value)) for value in values],
-        [alone_mv - BRACKET_MV], [alone_mv + BRACKET_MV], STEPS, expect=(False, True))
+        [direct_mv - BRACKET_MV], [direct_mv + BRACKET_MV], STEPS, expect=(False, True))
     tester_mv = float(thresholds[0])
 
     print(f"tester_threshold_mv = {tester_mv:.4f}")
-    print(f"delta_mv = {abs(tester_mv - alone_mv):.4f}")
+    print(f"delta_mv = {abs(tester_mv - direct_mv):.4f}")
     channel.report_cpu("threshold")
 
 
