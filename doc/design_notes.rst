@@ -192,14 +192,51 @@ simulations at the corner named.
 4.2 Tester-mode threshold below the comparator-alone threshold
    In tester mode on the whole channel, comparator 4's positive threshold
    was 389.94 mV at tt, 5.16 mV below the 395.10 mV that the same
-   comparator gives alone (``threshold`` in the CI run of the first
-   channel). A probe of the channel in tester mode at 392 mV showed the
-   taps t23 and t9 389.92 mV apart before the conversion, 3.8 mV short of
-   393.75 mV because the ladder's 280 uA drops across its bench source
-   resistors and end segments, and still 31 mV short 0.9 ns after prepare
-   starts. In the channel the comparator has no offset against its taps,
-   while the alone bench, with its longer sclk, its own SEL pulse and a
-   single load on the ladder, sits 5.2 mV above them. This is still open.
+   comparator gave on its own bench (``threshold`` in the CI run of the
+   first channel), and more than 6 mV below it at ss_hot. Short runs at
+   tt, one change at a time on the comparator-alone bench, gave these
+   thresholds:
+
+   ==================================================  ==============
+   Comparator-alone bench at tt                        Threshold (mV)
+   ==================================================  ==============
+   as it was (SEL from 2.6 to 5.0 ns after sampling)   395.13
+   SEL held until after the read                       395.13
+   six more comparators and one bootstrap a side       395.07
+   prepare and SEL at the channel's delays             394.78
+   both of the above                                   392.96
+   channel in tester mode (CI run)                     390.50
+   ==================================================  ==============
+
+   The SEL pulse and the single load were not the cause on their own.
+   The bottom plates of all 28 flash samplers move from the input to
+   their taps at prepare, and the ladder taps then dip by up to 40 mV.
+   In the channel prepare comes 0.67 ns after the sampling instant (0.3 ns
+   on the alone bench) and the sign fires the flash 2.4 ns after it, when
+   t23 - t9 is still 3 to 4 mV short (probe of the channel at 392 mV, tt).
+   The comparator's threshold in the channel includes that settling, and
+   the alone bench, with one load on its ladder and earlier edges, did
+   not see it. Two circuit changes were tried at tt and not taken. A VTOP
+   divider of its own across LADP and LADN, so that the top plates'
+   reset charge no longer flows through the ladder, moved the channel's
+   tap difference at sampling by 0.55 mV only. With it, a smaller
+   booster capacitor (7 um square) left the dip as it was and raised the
+   alone threshold by 3.05 mV.
+
+   The direct bench (``benches/flash_direct.py``) is now the folding flash
+   (``circuits/folding_flash.sp``: sign detector and seven comparators) on
+   its own ladder with the real bootstraps. Its phases come from bench
+   sources whose edges replay those of a tester-mode conversion of the
+   channel at the nominal threshold, at the same corner, and THERM[4] is
+   read at the controller's read instant with the default 0. With it
+   the tester-mode threshold came 1.78 mV below the direct one at tt
+   (390.50 against 392.29 mV) and 1.78 mV above it at ss_hot (387.15
+   against 385.37 mV), against 3 mV (``signoff sim`` of ``threshold``,
+   schematic with the extracted CDAC, before the bridge delays of
+   section 7 were set). The direct threshold lies 1.5 mV (tt) to 8.4 mV
+   (ss_hot) below nominal from the tap settling. ``flash_mc`` still fires
+   its comparators on its own edges, so that shift is not yet in
+   ``flash_in_range``.
 
 4.3 Power of the first conversion after reset
    With four conversions a transient, a first conversion after reset

@@ -147,12 +147,16 @@ given.
        5.2 mV above its taps. The alone bench holds sclk 1 ns longer,
        ends SEL 2.4 ns after firing and loads the ladder once.
      - blocks the specification
-     - The alone bench must fire, hold and read the comparator as the
-       channel does (its edges, SEL until the next track, the THERM read
-       instant and default). Tried with the redrawn flash of
-       ``doc/design_notes.rst`` 3.11, which came within 1.5 to 2.3 mV at
-       tt in a partial bisection; not taken.
-     - ``threshold`` at every corner. Open in ``signoff/pending``.
+     - The alone bench missed the channel's tap settling: all 28 flash
+       bottom plates move onto the ladder at prepare, and the flash
+       fires while t23 - t9 is still 3 to 4 mV short. The direct bench is
+       now the folding flash on its own ladder with the real bootstraps,
+       its phase edges replayed from a tester-mode conversion of the
+       channel at the same corner, read at the controller's THERM read
+       with the default 0 (``doc/design_notes.rst`` 4.2).
+     - ``threshold`` at every corner: 1.78 mV at tt and at ss_hot in
+       ``signoff sim`` runs before the bridge delays changed; the CI run
+       gives every corner.
    * - V2
      - ``flash_mc`` feeds the samplers' gate rails from a behavioural
        source, and runs trapezoidal at reltol 1e-3 with a 1.5 ns track.
