@@ -1,0 +1,549 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  logfoldsar channel datasheet
+.. ---------------------------------------------------------------------------
+
+========================
+logfoldsar datasheet
+========================
+
+1. Description
+==============
+
+logfoldsar is a 10-bit, 25 MS/s flash-assisted SAR ADC channel for the
+baseband of a low-IF receiver on IHP SG13G2. It runs from a 1.2 V core
+supply and a 250 MHz clock, and converts a 1.8 Vpp differential input in
+10 clocks. The input is sampled on the bottom plates of the CDAC for two
+clocks. In the third clock a folding flash resolves the sign and a 3-bit
+magnitude. Each flash comparator has two samplers, one on the positive and
+one on the negative reference set, so both sets settle while the sign is
+decided, and the comparators' latches drive the sign and unary capacitors
+of the CDAC directly. The SAR then makes seven decisions, one of them
+redundant. A SystemVerilog controller adds the raw weights (addition-only
+correction) and registers the 10-bit code.
+
+The features are listed below.
+
+* 10 bits at 25 MS/s from a 250 MHz clock, 10 clocks a conversion.
+* 1.8 Vpp differential full scale from 0.9 V references, so one LSB is
+  1.758 mV.
+* Bottom-plate sampling through transmission gates whose NMOS gates are
+  bootstrapped VDD above the input.
+* Folding flash of a sign detector and seven dual-sampler comparators on
+  an rppd ladder, with hold latches that drive the S and U capacitors.
+* CDAC of 512 unit capacitors a side with VCM-based switching, drawn
+  common-centroid in the kit's MIM capacitors and simulated from its
+  extracted netlist.
+* Seven SAR decisions with one redundant 32-unit step, so a flash
+  threshold may err by up to 32 LSB (56.25 mV) and the sign by up to
+  64 LSB.
+* Addition-only correction in the controller, co-simulated with the
+  transistors through d_cosim and Verilator.
+* Tester mode that stops after the flash and shifts out the raw
+  thermometer code and a redundancy-use flag (RED), so a production
+  tester can find each flash threshold.
+* Analog power of 729.8 uW at tt (section 6).
+
+2. Block diagram
+================
+
+The signal path is shown below.
+
+::
+
+   VINP/VINN --+--> input TGs (bootstrapped NMOS) --> CDAC, 512 Cu a side --> SAR comparator --> controller --> DOUT[9:0], DRDY
+               |                                      S, U1..U7 | R..B0, D    (preamplifier,       (SystemVerilog,   TDO, TSYNC
+               |                                          ^     |   ^          double-tail latch)   d_cosim)
+               +--> sign detector --- SEL_H/SEL_L --+     |     |   +------------ DAC_EN/DAC_UP <------+
+               +--> 7 dual-sampler flash comparators (hold latches) ----> S and U drivers
+                       ^ two reference sets from the rppd ladder (LADP..LADN, 32 segments); VTOP from tap 8
+
+Every analog block is one SPICE subcircuit in ``circuits/``, and the
+controller is in ``rtl/``. The table lists each block with its file.
+
+================  ===================  ===============================================================
+Block             File                 Function
+================  ===================  ===============================================================
+bootstrap         bootstrap.sp         gate rail held VDD above its input (input sides and VCM)
+sample_switch     sample_switch.sp     input TG onto one bottom plate, sized by its weight
+top_switch        top_switch.sp        top plate reset to VTOP, whose opening is the sampling instant
+cdac_array        cdac_array.sp        unit capacitors of both sides, drawn by layout/cdac_array.py
+plate_driver      plate_driver.sp      S and U bottom-plate driver to VREFP, VREFN or float
+cdac_driver       cdac_driver.sp       R..D bottom-plate driver to VREFP, VCM, VREFN or float
+ladder            ladder.sp            32 rppd segments from LADP to LADN (3.2 kOhm)
+sign_comparator   sign_comparator.sp   sign detector with hold latch, drives SEL_H and SEL_L
+flash_comparator  flash_comparator.sp  two samplers, a latch for each reference set, shared hold latch
+folding_flash     folding_flash.sp     sign detector and seven flash comparators on their ladder taps
+sar_comparator    sar_comparator.sp    PMOS-input preamplifier biased from IBIAS, double-tail latch
+clock_gate        clock_gate.sp        phase gating, non-overlap and control buffers
+logfoldsar_core   logfoldsar_core.sp   analog top level with the on-chip reference decoupling
+logfoldsar_ctrl   logfoldsar_ctrl.sv   controller, SAR bit registers, correction and tester mode
+================  ===================  ===============================================================
+
+On each side the CDAC holds a sign capacitor S of 224 Cu, seven unary
+capacitors U1 to U7 of 32 Cu, the redundant R of 32 Cu, the binary B4 to
+B0 of 16, 8, 4, 2 and 1 Cu and the termination D of 1 Cu. VTOP, the reset
+level of every top plate, is about 0.225 V and is taken from ladder tap 8
+through 5 kOhm of rppd.
+
+3. Pins
+=======
+
+3.1 Analog top level
+--------------------
+
+The analog top level (``circuits/logfoldsar_core.sp``) has the pins below.
+
+========================  =========  ===========================================================================
+Pin                       Direction  Function
+========================  =========  ===========================================================================
+VINP, VINN                in         differential input, 0 to 0.9 V each about VCM
+VREFP, VREFN, VCM         in         CDAC references 0.9 V, 0 V and 0.45 V, each decoupled on chip by 14 pF
+LADP, LADN                in         ladder references 0.9 V and 0 V, on their own pins
+IBIAS                     in         10 uA into the chip for the SAR preamplifier
+CLK                       in         250 MHz clock
+TRACK, FLASH, SAR         in         phases from the controller
+DAC_EN[5:0], DAC_UP[5:0]  in         R and B4..B0 drivers, from the controller's bit registers
+SIGN, THERM[7:1]          out        held flash decisions, valid from the rising edge at 12 ns to the next track
+CMP_P, CMP_N, CMP_READY   out        SAR comparator outputs (input above the DAC, below it, decided)
+VDD, VSS                  supply     1.2 V core supply and ground
+========================  =========  ===========================================================================
+
+3.2 Controller
+--------------
+
+The controller (``rtl/logfoldsar_ctrl.sv``) has the ports below. Bit 5 of
+DAC_EN and DAC_UP drives R, and bit 0 drives B0.
+
+========================  =========  ==================================================
+Port                      Direction  Function
+========================  =========  ==================================================
+CLK                       in         clock
+RST_N                     in         asynchronous reset, released synchronously
+TEST                      in         tester mode, taken at the start of each conversion
+SIGN, THERM[7:1]          in         flash hold latches
+CMP_P, CMP_N, CMP_READY   in         SAR comparator
+TRACK, FLASH, SAR         out        phases to the clock gating
+DAC_EN[5:0], DAC_UP[5:0]  out        R and B4..B0 drivers
+DOUT[9:0], DRDY           out        corrected code and its one-clock strobe
+TDO, TSYNC                out        tester frame and its first-bit marker
+========================  =========  ==================================================
+
+4. Operating conditions
+=======================
+
+The channel is specified from 1.08 to 1.32 V and from -20 to 85 C. The
+specification's limits give the four corners below, the same for the
+channel and for the drawn array, and a row that names one corner is judged
+there alone.
+
+=======  =======  =======  ===============  =============================
+Corner   Process  VDD (V)  Temperature (C)  Resistors, capacitors and HBT
+=======  =======  =======  ===============  =============================
+tt       tt       1.20     27               typical
+ss_hot   ss       1.08     85               wcs
+ss_cold  ss       1.08     -20              wcs
+ff_hot   ff       1.32     85               bcs
+=======  =======  =======  ===============  =============================
+
+The references and the clock come from the bench, which drives each pin
+through the source impedance given in the table. The channel decouples its
+own references on chip.
+
+============  ==============================  ==========================
+Source        Value                           Bench impedance and edges
+============  ==============================  ==========================
+VINP, VINN    0 to 0.9 V each about VCM       50 Ohm a side, 50 ps edges
+VREFP, VREFN  0.9 V and 0 V                   10 Ohm each
+VCM           0.45 V                          10 Ohm
+LADP, LADN    0.9 V and 0 V                   10 Ohm each
+IBIAS         10 uA into the chip             current source
+CLK           250 MHz, 50 % duty, 0 V to VDD  50 Ohm, 50 ps edges
+============  ==============================  ==========================
+
+The ladder draws about 280 uA from LADP (design notes, section 3.5), which
+is why it has reference pins of its own. The ideal codes of every bench
+are computed from the 0.9 V bench reference.
+
+5. Timing
+=========
+
+5.1 Conversion
+--------------
+
+A conversion takes 10 clocks (40 ns). Time is counted from the rising edge
+that starts it. The table gives the edges as the controller and the clock
+gating produce them.
+
+=========  =======  ========================================================================================
+Time (ns)  Edge     Action
+=========  =======  ========================================================================================
+-2 to 6    falling  Track, from the fall at 38 ns of the previous conversion, with the top plates at VTOP.
+6          falling  TRACK falls and FLASH rises. The top switches open, then the input TGs.
+6 to 8              Prepare. The flash samplers move to both reference sets and every CDAC plate floats.
+8          rising   The sign detector fires. Its held decision (SEL_H or SEL_L) fires the seven comparators.
+8 to 12             The flash latches drive S and U, and the flash step settles.
+10         falling  FLASH falls and SAR rises. R..D move to VCM.
+12         rising   The controller reads SIGN and THERM[7:1]. The SAR comparator makes decision R.
+14 to 34   falling  The cycle moves on to the next bit, and the bit just ended is frozen.
+16 to 36   rising   Decisions B4, B3, B2, B1, B0 and L, one a clock.
+38         falling  The seven bits are taken for the code, and track restarts.
+40         rising   DOUT is registered and DRDY is high for one clock.
+=========  =======  ========================================================================================
+
+A SAR decision is recorded by a register of its bit, which CMP_READY,
+gated with CLK, sets in the bit's own cycle. DAC_EN follows that register
+through one gate, and DAC_UP of the bit in its cycle follows CMP_P and
+CMP_N. A bit still undecided at the fall of its clock is taken as 0. Its
+DAC_EN is then asserted with DAC_UP low, the code counts 0, and a later
+decision cannot change it. From a rising edge of CMP_READY to DAC_EN the
+routed controller takes 0.83 ns at the slow corner with the drivers' 47 fF
+and a 5 % derate (section 9), and the co-simulation's bridges carry
+0.9 ns. In reset every switch is open, so the bootstraps charge before the
+first track.
+
+The registers of the SAR bits are given below.
+
+===============  ==========================================  ===========================================================================
+Register         Clock                                       Content
+===============  ==========================================  ===========================================================================
+sar_cycle[6:0]   falling edge of CLK                         the cycle, one-hot over R, B4..B0 and L
+decided[6:0]     rising edge of CMP_READY while CLK is high  decision k came in its cycle (cleared from the start of track and in reset)
+bit_value[6:0]   falling edge of CLK                         bit k, frozen at the fall of its clock
+bit_missed[5:0]  falling edge of CLK                         bit k undecided at that fall, which asserts DAC_EN with DAC_UP low
+previous_up      falling edge of CLK                         the last decision, which tells which comparator output moves first
+===============  ==========================================  ===========================================================================
+
+The sign and flash decisions have no deadline yet and must have settled
+by the read at 12 ns. The sign to flash delay was 1.59 ns at tt and
+reached about 2.9 ns at ss_cold, against 1.1 ns in the timing budget
+(design notes, sections 5.4 and 3.10, schematic). The SAR comparator's R
+decision took 388.8 ps at tt and 774.5 ps at ss_cold, against 0.7 ns in
+the budget (``make sar_deadline``, run records, section 3).
+
+5.2 Code
+--------
+
+The flash thresholds are at 0 (sign) and at plus or minus (64j - 32) LSB
+for comparator j = 1 to 7, which is 56.25, 168.75, 281.25, 393.75, 506.25,
+618.75 and 731.25 mV. The unary capacitor of comparator j is driven by its
+output c_j on either sign, and the corrected code is
+
+::
+
+   DOUT = 448 S + 64 (c1 + ... + c7) + 64 R + 32 B4 + 16 B3 + 8 B2 + 4 B1 + 2 B0 + L
+
+which spans 0 to 1023 with DOUT = floor(Vin / LSB) + 512.
+
+The SAR part (64 R + 32 B4 + ... + L) reaches 64 LSB either side of the
+flash estimate. A conversion used the redundancy when its SAR part leaves
+the nominal interval of its flash state, given in the table.
+
+==================  ================
+Flash state         Nominal SAR part
+==================  ================
+S = 1, every c = 0  64 to 95
+S = 0, every c = 1  32 to 63
+S = 0, every c = 0  0 to 95
+S = 1, every c = 1  32 to 127
+any other           32 to 95
+==================  ================
+
+5.3 Tester mode
+---------------
+
+With TEST high at the start of a conversion, the conversion stops after
+the flash clock and takes 12 clocks. The frame below leaves on TDO on the
+rising edges at 12 to 44 ns, one bit a clock, and is sampled on the
+falling edges. TSYNC is high during bit 0.
+
+======  ================  ====================
+Bit     Rising edge (ns)  TDO
+======  ================  ====================
+0       12                SIGN
+1 to 7  16 to 40          THERM[7] to THERM[1]
+8       44                RED
+======  ================  ====================
+
+RED is set by a normal conversion that used the redundancy (section 5.2),
+and cleared as it is loaded into a frame or by reset, so it covers the
+normal conversions since the previous frame.
+
+6. Performance
+==============
+
+The table gives every row of the specification and the project's two
+flash rows, with the worst figure over the corners and the corner of that
+figure. The margin is the distance from the figure to the limit, negative
+where the limit is missed. Errors are marked before or after correction.
+The channel benches simulate the schematic with the extracted CDAC array,
+and every block other than the array is a schematic with junction areas
+and estimated wire loads.
+
+=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
+Row                    Limit           Worst figure                Corner        Margin         Correction  Source                             Run  State
+=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
+conversion_typical     max 2 LSB       1 LSB                       tt            1 LSB          after       schematic, extracted CDAC          CI   met
+conversion             max 2 LSB       1 LSB                       every corner  1 LSB          after       schematic, extracted CDAC          CI   met
+flash_offset_sigma     max 8 mV        6.23 mV                     ss_cold       1.77 mV        before      schematic                          CI   met
+flash_in_range         max 100 %       38.3 %                      ss_cold       61.7 %         before      schematic                          CI   met
+sar_comparator_noise   max 0.6 mV rms  0.31 mV rms                 ff_hot        0.29 mV rms                schematic, .noise estimate         CI   met
+cdac_settling          max 2.5 ns      2.29 ns                     ss_hot        0.21 ns                    extracted CDAC                     CI   met
+tester_threshold       max 3 mV        6 mV or more (bracket end)  ss_hot        -3 mV or less  before      schematic, extracted CDAC          CI   open, best 2.53 mV at ss_cold
+analog_power           max 1000 uW     729.8 uW                    tt            270.2 uW                   schematic, extracted CDAC          CI   met
+model_sndr             min 54 dB       none                                                     after       model                                   open, no model_sndr bench yet
+model_sndr_stretch     min 56 dB       none                                                     after       model                                   open, a stretch row that gates nothing
+model_agreement        max 2 LSB       none                                                     after       model against the channel benches       open, no model run on the held inputs yet
+logic_bench            max 0 failures  0                           tt            0                          model, controller RTL              RTL  met, still listed as pending
+logic_reset            max 0 unknown   0                           tt            0                          controller RTL                     RTL  met, still listed as pending
+flow_violations        max 0           not recorded                slow, fast                               routed controller                       open
+flow_setup_slack       min 0 ns        not recorded                slow, fast                               routed controller                       open
+flow_hold_slack        min 0 ns        not recorded                slow, fast                               routed controller                       open
+cdac_settling (array)  max 2.5 ns      2.29 ns                     ss_hot        0.21 ns                    extracted CDAC                     CI   met
+flash_overstress       max 0 V         0.19 V beyond VDD           tt            -0.19 V                    schematic                          CI   open, best 0.16 V at ff_hot
+flash_top_plate        min -0.3 V      -0.37 V                     ss_cold       -0.07 V                    schematic                          CI   open, best -0.27 V at ff_hot
+=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
+
+Figures marked CI come from the CI run of 42c9598. Figures marked RTL come
+from one run of ``signoff sim signoff/logfoldsar.toml logic_bench --corner
+tt`` on the model at its ideal parameters.
+
+The first cdac_settling row is the channel's, and the second belongs to
+the drawn array's own configuration. Both simulate the extracted array
+with its drivers and the SAR comparator as load. The tester_threshold
+figure at ss_hot reached an end of the bisection bracket, which spans
+6 mV either side of the reference threshold, and tt and ff_hot gave
+4.59 mV. In that run the reference was comparator 4 alone on its own
+edges. The bench now takes it from the folding flash with the channel's
+phase edges replayed, and has not been through CI since. The channel
+figures also predate the SAR bit registers and the 0.9 ns bridges of
+section 5.1. The flow rows have no recorded figure, although the flow
+has been run (section 9). The project's rows flash_overstress and
+flash_top_plate are missed at every corner.
+
+The analog power includes about 250 uW in the ladder. The first
+conversion after reset alone reads 740 to 745 uW at tt (design notes,
+section 4.3, CI run). The SAR preamplifier drew 176 uA at ss_cold to
+197 uA at ff_hot in the CI run, 18 times the 10 uA of IBIAS as designed.
+
+The plot shows the top-plate difference through the conversion of an
+input 4.3 LSB above the sign threshold at tt (schematic with the extracted
+CDAC, CI run, drawn by ``doc/plots/plot_conversion.py``). The flash step
+is followed by seven SAR decisions, which bring the difference to within
+one LSB.
+
+.. image:: plots/conversion_tt.png
+   :alt: Top-plate difference and SAR clock through one conversion at tt
+
+7. Linearity and noise
+======================
+
+7.1 SNDR
+--------
+
+The specification asks for at least 54 dB SNDR from the model for a
+near-Nyquist tone at -1 dBFS (12.4 MHz), with the model's parameters taken
+from block runs at the same corner, and for 56 dB as a stretch. This
+revision has no model_sndr bench, so the row is open and has no figure.
+The noise and distortion budget of the architecture (section 6) allows
+1.13 mV rms in all at 54 dB. The table gives each line of that budget
+with the figure that stands against it now.
+
+===========================  ===============  ============================================================================
+Source                       Budget (mV rms)  Figure now
+===========================  ===============  ============================================================================
+quantization                 0.51
+SAR comparator               0.40             0.21 to 0.31 mV rms, estimate from .noise (CI run)
+sampling kT/C                0.10
+tracking distortion          0.32             HD3 -81.7 dBc at ss_hot (make sampler), -76.1 dBc at sf_cold (make crossed)
+CDAC mismatch                0.35             group weights -0.84 to +1.68 % off their ratios, extracted array (section 8)
+settling residue and jitter  0.21             cdac_settling 2.29 ns at ss_hot (CI run)
+total                        0.83             56.7 dB if every line holds its budget
+===========================  ===============  ============================================================================
+
+7.2 Linearity
+-------------
+
+No linearity record exists yet. The spectrum of a near-Nyquist tone and
+the transfer curve with its DNL and INL, from a code-density histogram of
+the model's long record, are drawn by the make target ``model_record``
+and will be added here when that record has been run.
+
+7.3 Noise
+---------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the SAR comparator's input noise is an estimate. The
+``sar_noise`` deck runs .noise on the preamplifier loaded by the latch,
+integrates its output noise, refers it to the input by the low-frequency
+gain and adds the latch's input pair. The CI run gave 0.21 mV rms at
+ss_cold to 0.31 mV rms at ff_hot, against the design target of 0.40 mV rms
+and the specification's 0.6 mV rms. At the six crossed corners of
+``make crossed`` the estimate was 0.210 to 0.285 mV rms (run records,
+section 2).
+
+8. Layout
+=========
+
+The CDAC array is drawn by ``layout/cdac_array.py`` (``make gds``) with
+IHP's cmim PCell. It holds 32 x 32 units of 1.15 um on a 4.0 um pitch
+inside one ring of dummy units, and measures 196.3 um x 142.8 um
+(28,032 um2) with its buses. Column pairs alternate P N N P, so each side
+owns 16 columns with its centroid at the array centre, and the upper half
+is the point image of the lower half. The top plates of a column are
+joined by a TopMetal1 strip and the bottom plates by Metal3 tracks under
+the plates, so the two never cross inside the ring. The eight 32-unit
+groups have tracks of equal length. ``signoff run signoff/cdac.toml``
+passes DRC and LVS and extracts the array (capacitance only).
+
+The table gives the extracted capacitance of each group between its
+bottom-plate net and its top plate, and its error against the schematic
+ratio with the unit taken from the whole side (2.449 fF). It is made by
+``python3 -m measure.weights`` on the netlist of ``signoff extract
+signoff/cdac.toml cdac_array``.
+
+========  ==============  ==============  ================  ================
+Group     P (fF)          N (fF)          P error (%)       N error (%)
+========  ==============  ==============  ================  ================
+S         548.95          548.94          +0.079            +0.105
+U1 to U6  78.35 to 78.36  78.33 to 78.34  -0.010 to -0.001  -0.011 to -0.001
+U7        78.48           78.45           +0.148            +0.148
+R         77.70           77.69           -0.842            -0.830
+B4        39.10           39.07           -0.204            -0.245
+B3        19.60           19.57           +0.038            -0.071
+B2        9.86            9.81            +0.623            +0.176
+B1        4.98            4.94            +1.592            +0.869
+B0        2.49            2.47            +1.499            +0.962
+D         2.49            2.47            +1.684            +0.777
+========  ==============  ==============  ================  ================
+
+R lies in the outermost rows and is 0.84 % (0.27 LSB) light. The top
+plates carry 66.4 fF (P) and 48.2 fF (N) to ground and 68.5 fF between
+them, so the comparator sees about 0.73 of the sampled signal at ss_hot,
+against 0.80 on the schematic array. With the extracted array the
+conversion bench at tt gives +1, +1 and -1 LSB on three of its eight
+inputs, where the schematic array gave 0 (design notes, section 6.7).
+
+.. image:: plots/cdac_layout.png
+   :alt: Drawn CDAC unit array with its dummy ring and buses
+
+9. Controller implementation
+============================
+
+The controller goes through the stock OpenROAD flow on sg13g2_stdcell to
+routing (``make flow``, the ``flow`` bench). The routed design is
+extracted and timed at the slow corner (1.08 V, 125 C) and the fast
+corner (1.32 V, -40 C) with a 5 % derate. The constraints bound the path
+from CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by the 0.9 ns of the
+co-simulation's bridges, with 47 fF on every driver output.
+
+The SAR bits are registers so that this path can be timed. CMP_READY,
+gated with CLK, clocks one register a bit, and the path to DAC_EN is one
+gate, a register and one gate. The clock tree is built for CLK alone, and
+the gate is set to drive 2 ahead of it (``flow/ready_gate.tcl``). The
+table gives the figures that the design notes record from the flow bench
+after routing and extraction.
+
+================================  ============  ============================
+Figure                            Value         Run
+================================  ============  ============================
+CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
+CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
+route violations                  not recorded
+worst setup slack, slow and fast  not recorded
+worst hold slack, slow and fast   not recorded
+================================  ============  ============================
+
+The rows flow_violations, flow_setup_slack and flow_hold_slack stay open
+until a recorded run of the flow bench gives their figures.
+
+10. Verification
+================
+
+10.1 Benches
+------------
+
+The benches below are run by ``signoff`` at the four corners unless the
+table says otherwise. ``make ci`` also runs the pytest tests of the
+measurement code and the controller's own testbench in Icarus.
+
+============  =======================================================================================  ==================================================
+Bench         What it checks                                                                           Rows
+============  =======================================================================================  ==================================================
+conversion    whole channel with the controller in d_cosim, eight held inputs 4.3 LSB either side      conversion_typical, conversion, analog_power
+              of the sign, +T1, -T4 and +T7 thresholds, analog power, sign to flash delay
+threshold     comparator 4's positive threshold by bisection in tester mode on the whole channel,      tester_threshold
+              within 6 mV of the direct bench on the folding flash
+flash_mc      ladder, sign detector, seven flash comparators and the SAR comparator, each bisected     flash_offset_sigma, flash_in_range
+              with the same 30 fixed-seed mismatch draws at ss_cold
+sar_noise     .noise of the preamplifier loaded by the latch, tail headroom, mirrored current          sar_comparator_noise
+cdac_settle   extracted array with its drivers and the SAR comparator as load, flash and B4 steps      cdac_settling at ss_hot, both configurations
+flash_stress  unselected flash sets at full-scale input, gate voltages and lowest top plate            flash_overstress, flash_top_plate
+logic_bench   self-checking bench of the controller around the model in Icarus, reset test, no corner  logic_bench, logic_reset
+flow          stock OpenROAD flow to routing, timed after extraction at its slow and fast corners      flow_violations, flow_setup_slack, flow_hold_slack
+DRC and LVS   the drawn array against the kit's rules and against its schematic                        required of the drawn array
+sar_deadline  an R decision 50 ps either side of the fall of its clock, tt and ss_cold                 none (make sar_deadline, outside CI)
+sampler       Ron over 0 to 0.9 V and tracking HD3 of one input switch and its bootstrap               none (make sampler, outside CI)
+============  =======================================================================================  ==================================================
+
+The logic bench converts the held inputs, both sides of every flash
+threshold and a sweep. It reads tester frames of every thermometer state,
+checks RED at both bounds of every nominal interval and one step past
+each, and forces sign and flash errors, missed SAR decisions, a ready
+with no delay and resets within a conversion.
+
+10.2 Planted faults
+-------------------
+
+Each planted fault is a patch that ``signoff`` applies to a copy of the
+design, which must then fail where the table says.
+
+==================  ==============================================================================  ================
+Fault               Slip                                                                            Caught by
+==================  ==============================================================================  ================
+driver_long_pmos    VREFP leg of the S and U plate driver drawn with l=1.3u for 0.13u               cdac_settling
+red_interval_bound  upper bound of the nominal SAR part for S = 0 and every c = 1 written as 64     logic_bench
+s_track_slice       the layout's full-row test slices its list, so S is drawn on the binary tracks  LVS of the array
+==================  ==============================================================================  ================
+
+The circuit fault that must move a figure of the model comes with the
+model_sndr bench and is not planted yet.
+
+10.3 Not verified
+-----------------
+
+The table gives every entry of ``signoff/pending`` in plain words.
+
+========================  ============================================================================================
+Entry                     What is not verified
+========================  ============================================================================================
+tester_threshold          Comparator 4's threshold found in tester mode misses the 3 mV agreement at tt, ss_hot and
+                          ff_hot. In the channel its taps sit short of nominal, because the ladder's current drops
+                          across the bench resistors and the end segments.
+model_sndr                The model has no SNDR bench, so the main figure of the specification has no value.
+model_agreement           The conversion bench does not run the model, so model and transistors are not compared.
+model                     The model runs only at its ideal parameters. No bench gives it the weights of the extracted
+                          array, unit mismatch or kT/C noise.
+fault_model               No planted circuit fault moves a figure of the model.
+logic_bench, logic_reset  The controller's bench and its reset test are listed as not built, although both are in
+                          this revision and meet their rows (section 6).
+fault_controller          The controller's planted fault is listed as missing, although red_interval_bound is in
+                          this revision.
+flow rows and flow        The flow has run (section 9), but none of the three row figures is recorded. The entry
+                          of the flow still names a 0.2 ns bound where the flow now holds 0.9 ns.
+flash_overstress          At full scale a gate of an unselected flash set sees up to 0.19 V beyond VDD, because the
+                          bootstrap's falling edge kicks a floating bottom plate.
+flash_top_plate           At full scale a flash top plate falls to -0.37 V at ss_cold, where the diode clamps do not
+                          hold it above -0.3 V.
+flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
+                          budget. Conversions are still correct because the flash is read at 12 ns.
+flash_mc_boot_rail        flash_mc feeds the flash samplers' gates from a bench source through 200 Ohm instead of the
+                          bootstrap block.
+decision_deadlines        The sign and flash decisions have no deadline or default. An input of exactly 0 V at ss_cold
+                          leaves the sign detector metastable (code 64 against 512), a flash decision after the THERM
+                          read still switches its capacitor, and the hold latches are not exclusive.
+ci_time                   CI took 4541 s against its 30-minute aim, mostly in the conversion and threshold benches.
+========================  ============================================================================================
+
+The whole channel has not been run at the crossed corners of
+``make crossed``, where only the block benches ran (run records,
+section 2).
