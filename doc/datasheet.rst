@@ -303,7 +303,7 @@ flash_overstress       max 0 V         0.19 V beyond VDD           tt           
 flash_top_plate        min -0.3 V      -0.37 V                     ss_cold       -0.07 V                    schematic                          CI   open, best -0.27 V at ff_hot
 =====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
 
-Figures marked CI come from the CI run of 42c9598. Figures marked RTL come
+Figures marked CI come from the CI run of 4d58292. Figures marked RTL come
 from one run of ``signoff sim signoff/logfoldsar.toml logic_bench --corner
 tt`` on the model at its ideal parameters.
 
