@@ -120,7 +120,41 @@ def held_codes(params, inputs, folder):
     folder = Path(folder)
     image = build(HELD_BENCH, folder)
     listing = folder / "held_inputs.txt"
-    listing.write_text("".join(f"{vin!r}\n" for vin in inputs))
+    listing.write_text("".join(f"{float(vin):.12g}\n" for vin in inputs))
     text = run(image, f"+model_params={Path(params).resolve()}",
                f"+inputs={listing.resolve()}", folder=folder)
     return parse_codes(text, len(inputs))
+
+
+# ----------------------------------------------------------------------
+# Coherent tone
+# ----------------------------------------------------------------------
+
+TONE_BENCH = ROOT / "model" / "model_tone_tb.sv"
+
+
+def read_codes(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no codes at {path}")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text.isdigit() or not 0 <= int(text) < 1024:
+            raise ModelError(f"{path} line {number} is not a 10-bit code: {line!r}")
+        found.append(int(text))
+    if len(found) != count:
+        raise ModelError(f"{path} holds {len(found)} codes for {count}")
+    return found
+
+
+def tone_codes(params, points, cycles, amplitude_v, step_ps, folder):
+    """Codes of the model for a sine of cycles periods in points
+    conversions, held in steps of step_ps while the channel tracks."""
+    folder = Path(folder)
+    image = build(TONE_BENCH, folder)
+    listing = folder / "tone_codes.txt"
+    run(image, f"+model_params={Path(params).resolve()}", f"+points={points}",
+        f"+cycles={cycles}", f"+amplitude_v={amplitude_v:.9g}", f"+step_ps={step_ps:g}",
+        f"+codes={listing.resolve()}", folder=folder)
+    return read_codes(listing, points)

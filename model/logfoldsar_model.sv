@@ -179,23 +179,27 @@ module logfoldsar_analog (
     integer seed;                       // state of every random draw
     real    vrefp_v, vrefn_v, vcm_v;    // CDAC references
     real    cap_ff [2][GROUPS];         // group weights, P and N
-    real    top_ground_ff [2];          // top-plate parasitic to ground
+    real    top_ground_ff [2];          // top plate to ground, with the comparator
     real    top_cross_ff;               // top plate to top plate
     real    unit_mismatch_pct;          // sigma of one unit capacitor
     real    track_tau_ps;               // sampler time constant at zero input
     real    track_tau_spread_ps;        // its rise at full-scale input
-    real    ktc_noise_uv;               // sampled kT/C noise, differential rms
+    real    ktc_noise_uv;               // sampled kT/C noise, input-referred rms
     real    jitter_ps;                  // sampling clock jitter, rms
     real    tap_v [3:29];               // ladder taps
     real    sign_offset_mv;             // sign detector threshold
     real    flash_offset_pos_mv;        // flash threshold shift, positive set
     real    flash_offset_neg_mv;        // flash threshold shift, negative set
-    real    sign_delay_ps;              // sign clock to SIGN
-    real    flash_delay_ps;             // SIGN to THERM
+    real    sign_delay_ps;              // sign clock to SIGN, 10 mV from threshold
+    real    sign_regen_ps;              // added for each e-fold less input
+    real    flash_delay_ps;             // SIGN to THERM, 10 mV from threshold
+    real    flash_regen_ps;             // the same for a flash comparator
     real    sar_offset_mv;              // SAR comparator offset at the top plates
     real    sar_noise_uv;               // SAR comparator noise at the top plates, rms
-    real    cmp_delay_ps;               // SAR clock to CMP_READY
-    real    settle_tau_ps;              // CDAC settling time constant
+    real    cmp_delay_ps;               // SAR clock to CMP_READY, 1 mV at the top plates
+    real    cmp_regen_ps;               // the same for the SAR comparator
+    real    flash_settle_tau_ps;        // top plates after an S or U step
+    real    sar_settle_tau_ps;          // top plates after an R..B0 step
 
     bit     loaded = 1'b0;
 
@@ -216,10 +220,17 @@ module logfoldsar_analog (
     bit       sign_fired  = 1'b0;
     bit [7:1] flash_fired = '0;
 
-    real      settle_from;          // comparator input at the last plate move
-    real      settle_goal;          // and where it heads
-    realtime  settle_time;
+    localparam int FLASH_STEP = 0;
+    localparam int SAR_STEP   = 1;
+    localparam int FLOATING   = 2;
 
+    int       level [GROUPS];       // P plate at VREFP (+1), VCM (0) or VREFN (-1)
+    real      charge [2];           // sum of C x (plate - sampled input)
+    real      total [2];            // capacitance on each top plate
+
+    real      goal_v;               // comparator input once settled
+    real      residue_v [2];        // still to come of the flash and SAR steps
+    realtime  residue_time [2];
 
     function automatic real gauss();
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -250,22 +261,26 @@ module logfoldsar_analog (
         flash_offset_pos_mv = take("flash_offset_pos_mv");
         flash_offset_neg_mv = take("flash_offset_neg_mv");
         sign_delay_ps       = take("sign_delay_ps");
+        sign_regen_ps       = take("sign_regen_ps");
         flash_delay_ps      = take("flash_delay_ps");
+        flash_regen_ps      = take("flash_regen_ps");
         sar_offset_mv       = take("sar_offset_mv");
         sar_noise_uv        = take("sar_noise_uv");
         cmp_delay_ps        = take("cmp_delay_ps");
-        settle_tau_ps       = take("settle_tau_ps");
+        cmp_regen_ps        = take("cmp_regen_ps");
+        flash_settle_tau_ps = take("flash_settle_tau_ps");
+        sar_settle_tau_ps   = take("sar_settle_tau_ps");
 
         foreach (param_name[i])
             if (!param_used[i])
                 $fatal(1, "model: %s gives an unknown parameter %s", param_path, param_name[i]);
 
         draw_mismatch();
-        vin_held   = VIN;
-        vin_track  = VIN;
-        vin_slope  = 0.0;
-        vin_time   = $realtime;
-        loaded     = 1'b1;
+        vin_held  = VIN;
+        vin_track = VIN;
+        vin_slope = 0.0;
+        vin_time  = $realtime;
+        loaded    = 1'b1;
     end
 
     // =======================================================================
@@ -287,19 +302,31 @@ module logfoldsar_analog (
     endtask
 
     // =======================================================================
+    // Decision delay
+    // =======================================================================
+    // A latch regenerates from its input, so it takes one regeneration
+    // time constant longer for each e-fold less input than the reference
+    // input at which its delay was measured.
+    function real decision_delay(real delay_ps, real regen_ps, real input_v, real reference_v);
+        real delay;
+        delay = delay_ps + regen_ps * $ln(reference_v / (((input_v < 0.0) ? -input_v : input_v) + 1e-9));
+        return (delay > 1.0) ? delay : 1.0;
+    endfunction
+
+    // =======================================================================
     // Tracking
     // =======================================================================
     // A first-order track whose time constant rises with the square of the
     // input, as the switch resistance does. VIN is taken as held between
     // its events, so a tone must be given in steps short against the time
     // constant.
-    function automatic real track_tau(real vin);
+    function real track_tau(real vin);
         real share;
         share = vin / (vrefp_v - vrefn_v);
         return track_tau_ps + track_tau_spread_ps * share * share;
     endfunction
 
-    task automatic track_to_now();
+    task track_to_now();
         real elapsed, tau;
         elapsed = $realtime - vin_time;
         tau     = track_tau(vin_track);
@@ -334,10 +361,8 @@ module logfoldsar_analog (
             bottom_v[P]    = vcm_v + cdac_sampled_v / 2.0;
             bottom_v[N]    = vcm_v - cdac_sampled_v / 2.0;
 
-            sampled      = 1'b1;
-            settle_from  = 0.0;
-            settle_time  = $realtime;
-            settle_goal  = comparator_input();
+            sampled = 1'b1;
+            release_top_plates();
         end
 
     // =======================================================================
@@ -346,7 +371,7 @@ module logfoldsar_analog (
     // The sign detector fires on the flash clock, and the held sign fires
     // the seven comparators on the reference set it selects. S and every U
     // float until their own decision drives them.
-    function automatic real threshold_v(int j, bit positive);
+    function real threshold_v(int j, bit positive);
         real span;
         span = tap_v[16 + 2 * j - 1] - tap_v[16 - 2 * j + 1];
         return positive ? span + 1e-3 * flash_offset_pos_mv
@@ -368,84 +393,133 @@ module logfoldsar_analog (
 
     always @(posedge CLK)
         if (loaded && FLASH && !TRACK) begin
-            #(sign_delay_ps);
-            SIGN       = sampled_v > 1e-3 * sign_offset_mv;
-            sign_fired = 1'b1;
+            real overdrive, delay;
+            overdrive   = sampled_v - 1e-3 * sign_offset_mv;
+            delay       = decision_delay(sign_delay_ps, sign_regen_ps, overdrive, 0.01);
+            SIGN       <= #(delay) overdrive > 0.0;
+            sign_fired <= #(delay) 1'b1;
+        end
 
-            #(flash_delay_ps);
-            for (int j = 1; j <= 7; j++)
-                THERM[j] = sampled_v > threshold_v(j, SIGN);
-            flash_fired = '1;
+    always @(posedge sign_fired)
+        for (int j = 1; j <= 7; j++) begin
+            real overdrive, delay;
+            overdrive       = sampled_v - threshold_v(j, SIGN);
+            delay           = decision_delay(flash_delay_ps, flash_regen_ps, overdrive, 0.01);
+            THERM[j]       <= #(delay) overdrive > 0.0;
+            flash_fired[j] <= #(delay) 1'b1;
         end
 
     // =======================================================================
     // CDAC charge redistribution
     // =======================================================================
-    // Each top plate keeps its charge from the sampling instant. A driven
-    // bottom plate moves its capacitor's share; a floating one (S and U
-    // before their decision) carries no charge and drops out.
-    function automatic bit plate_driven(int g);
-        if (g == S)            return sign_fired;
-        if (g >= U1 && g < R)  return flash_fired[g];
-        return 1'b1;
+    // Each top plate keeps its charge from the sampling instant, so a
+    // bottom plate that moves from the sampled input to a reference adds
+    // its capacitor times that move to the plate's charge. A floating
+    // bottom plate (every group between sampling and its first drive)
+    // carries no charge and drops out. The sums are kept up to date plate
+    // by plate, because a loop over every group at each move costs more
+    // than the rest of the model in Icarus.
+
+    // The level a group's drivers set now; the N plate takes the opposite.
+    // R..D float with S and U until the SAR phase takes them to VCM.
+    function int plate_level(int g);
+        if (g == S)
+            return sign_fired ? (SIGN ? 1 : -1) : FLOATING;
+        if (g < R)
+            return flash_fired[g] ? (THERM[g] ? 1 : -1) : FLOATING;
+        if (g < D && DAC_EN[R + 5 - g])
+            return DAC_UP[R + 5 - g] ? 1 : -1;
+        return SAR ? 0 : FLOATING;
     endfunction
 
-    // P plate level of a group; the N plate takes the opposite reference
-    function automatic real plate_v(int side, int g);
-        bit up;
-        if (g == D) return vcm_v;
-        if (g == S)
-            up = SIGN;
-        else if (g < R)
-            up = THERM[g];
-        else if (DAC_EN[R + 5 - g])
-            up = DAC_UP[R + 5 - g];
-        else
-            return vcm_v;
-        return (up ^ (side == N)) ? vrefp_v : vrefn_v;
+    function real level_v(int value);
+        return (value > 0) ? vrefp_v : (value < 0) ? vrefn_v : vcm_v;
     endfunction
 
     // Top-plate swing difference N minus P, positive when the input lies
     // above the DAC
-    function automatic real comparator_input();
-        real charge [2], total [2], swing [2], det;
-        for (int side = P; side <= N; side++) begin
-            charge[side] = 0.0;
-            total[side]  = top_ground_ff[side] + top_cross_ff;
-            for (int g = 0; g < GROUPS; g++)
-                if (plate_driven(g)) begin
-                    total[side]  += cap_ff[side][g];
-                    charge[side] += cap_ff[side][g] * (plate_v(side, g) - bottom_v[side]);
-                end
-        end
-        det      = total[P] * total[N] - top_cross_ff * top_cross_ff;
-        swing[P] = (charge[P] * total[N] + top_cross_ff * charge[N]) / det;
-        swing[N] = (charge[N] * total[P] + top_cross_ff * charge[P]) / det;
-        return swing[N] - swing[P];
+    function real comparator_input();
+        real det, swing_p, swing_n;
+        det     = total[P] * total[N] - top_cross_ff * top_cross_ff;
+        swing_p = (charge[P] * total[N] + top_cross_ff * charge[N]) / det;
+        swing_n = (charge[N] * total[P] + top_cross_ff * charge[P]) / det;
+        return swing_n - swing_p;
     endfunction
+
+    task move_plate(int g, int value);
+        if (value == level[g]) return;
+        if (level[g] != FLOATING) begin
+            total[P]  -= cap_ff[P][g];
+            total[N]  -= cap_ff[N][g];
+            charge[P] -= cap_ff[P][g] * (level_v(level[g]) - bottom_v[P]);
+            charge[N] -= cap_ff[N][g] * (level_v(-level[g]) - bottom_v[N]);
+        end
+        if (value != FLOATING) begin
+            total[P]  += cap_ff[P][g];
+            total[N]  += cap_ff[N][g];
+            charge[P] += cap_ff[P][g] * (level_v(value) - bottom_v[P]);
+            charge[N] += cap_ff[N][g] * (level_v(-value) - bottom_v[N]);
+        end
+        level[g] = value;
+        step_to(comparator_input(), (g < R) ? FLASH_STEP : SAR_STEP);
+    endtask
+
+    // Top plates at VTOP, every plate still on the input
+    task release_top_plates();
+        total[P]  = top_ground_ff[P] + top_cross_ff;
+        total[N]  = top_ground_ff[N] + top_cross_ff;
+        charge[P] = 0.0;
+        charge[N] = 0.0;
+        for (int g = 0; g < GROUPS; g++)
+            level[g] = FLOATING;
+        goal_v = 0.0;
+        for (int kind = FLASH_STEP; kind <= SAR_STEP; kind++) begin
+            residue_v[kind]    = 0.0;
+            residue_time[kind] = $realtime;
+        end
+        for (int g = 0; g < GROUPS; g++)
+            move_plate(g, plate_level(g));
+    endtask
+
+    always @(SIGN, sign_fired)
+        if (sampled) move_plate(S, plate_level(S));
+
+    always @(THERM, flash_fired)
+        if (sampled)
+            for (int g = U1; g < R; g++) move_plate(g, plate_level(g));
+
+    always @(DAC_EN, DAC_UP, SAR)
+        if (sampled)
+            for (int g = R; g <= D; g++) move_plate(g, plate_level(g));
 
     // =======================================================================
     // Settling
     // =======================================================================
-    // The comparator input moves toward each new plate state with the
-    // CDAC's time constant, so a comparison soon after a step sees part
-    // of the step still to come.
-    function automatic real settled_input();
-        if (settle_tau_ps <= 0.0) return settle_goal;
-        return settle_goal + (settle_from - settle_goal) * $exp(-($realtime - settle_time) / settle_tau_ps);
+    // The comparator input heads for the charge balance of the present
+    // plates. What is still missing of the flash steps (S and U drivers)
+    // and of the SAR steps (R..B0 drivers) decays with each driver set's
+    // own time constant.
+    function real residue_now(int kind);
+        real tau;
+        tau = (kind == FLASH_STEP) ? flash_settle_tau_ps : sar_settle_tau_ps;
+        if (tau <= 0.0) return 0.0;
+        return residue_v[kind] * $exp(-($realtime - residue_time[kind]) / tau);
     endfunction
 
-    always @(SIGN, THERM, DAC_EN, DAC_UP, sign_fired, flash_fired)
-        if (sampled) begin
-            settle_from = settled_input();
-            settle_time = $realtime;
-            settle_goal = comparator_input();
-        end
+    function real settled_input();
+        return goal_v - residue_now(FLASH_STEP) - residue_now(SAR_STEP);
+    endfunction
+
+    task step_to(real goal, int kind);
+        residue_v[kind]    = residue_now(kind) + goal - goal_v;
+        residue_time[kind] = $realtime;
+        goal_v             = goal;
+    endtask
 
     // =======================================================================
     // SAR comparator
     // =======================================================================
-    // It decides on the rising edge and answers a comparison delay later;
+    // It decides on the rising edge and answers a decision delay later;
     // the falling edge resets it.
     initial begin
         CMP_P     = 1'b0;
@@ -455,11 +529,12 @@ module logfoldsar_analog (
 
     always @(posedge CLK)
         if (loaded && SAR) begin
-            bit above;
-            above = settled_input() + 1e-6 * sar_noise_uv * gauss() > 1e-3 * sar_offset_mv;
-            CMP_P     <= #(cmp_delay_ps) above;
-            CMP_N     <= #(cmp_delay_ps) !above;
-            CMP_READY <= #(cmp_delay_ps) 1'b1;
+            real overdrive, delay;
+            overdrive  = settled_input() + 1e-6 * sar_noise_uv * gauss() - 1e-3 * sar_offset_mv;
+            delay      = decision_delay(cmp_delay_ps, cmp_regen_ps, overdrive, 0.001);
+            CMP_P     <= #(delay) overdrive > 0.0;
+            CMP_N     <= #(delay) overdrive <= 0.0;
+            CMP_READY <= #(delay) 1'b1;
         end
 
     always @(negedge CLK) begin
