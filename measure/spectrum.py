@@ -133,6 +133,41 @@ def analyse(record, harmonics=7, window="rect", cycles=None):
     )
 
 
+def analyse_codes(codes, cycles, bits=10):
+    """Spectrum of a converter's output codes for a coherent tone of known
+    cycles. A code at either end of the range is taken as clipping."""
+    data = _check_record(codes)
+    if np.any(data != np.round(data)):
+        raise SpectrumError("codes must be whole numbers")
+    top = 2 ** bits - 1
+    if data.min() < 0 or data.max() > top:
+        raise SpectrumError(f"codes outside 0 to {top}")
+    if data.min() == 0 or data.max() == top:
+        raise SpectrumError("the tone reaches the end of the code range")
+    result = analyse(data, cycles=cycles)
+    if int(np.argmax(np.abs(np.fft.rfft(data - data.mean()))[1:])) + 1 != cycles:
+        raise SpectrumError(f"the largest tone is not at bin {cycles}")
+    return result
+
+
+def tone_phase(record, times, frequency):
+    """Phase (rad) and amplitude of the component at frequency, fitted by
+    least squares as A sin(2 pi f t + phase) plus an offset."""
+    data = _check_record(record)
+    times = np.asarray(times, dtype=float)
+    if times.shape != data.shape:
+        raise SpectrumError(f"{times.size} times for {data.size} samples")
+    if not frequency > 0:
+        raise SpectrumError(f"frequency must be positive, not {frequency}")
+    angle = 2 * math.pi * frequency * times
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, data, rcond=None)
+    amplitude = math.hypot(sine, cosine)
+    if amplitude == 0:
+        raise SpectrumError("record holds no component at that frequency")
+    return math.atan2(cosine, sine), amplitude
+
+
 # ----------------------------------------------------------------------
 # Records written by ngspice
 # ----------------------------------------------------------------------

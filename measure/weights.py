@@ -37,8 +37,9 @@ def value(text):
 # Netlist
 # ----------------------------------------------------------------------
 
-def capacitors(path):
-    """Every capacitance of the netlist as (net, net, farad)."""
+def capacitors(path, cell=None):
+    """Every capacitance of the netlist as (net, net, farad), or of one
+    subcircuit of it."""
     path = Path(path)
     if not path.is_file():
         raise WeightError(f"no netlist at {path}")
@@ -50,6 +51,8 @@ def capacitors(path):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line.strip())
+    if cell is not None:
+        lines = subcircuit(lines, cell, path)
 
     found = []
     for line in lines:
@@ -68,6 +71,24 @@ def capacitors(path):
     if not any(a in SIDES.values() or b in SIDES.values() for a, b, _ in found):
         raise WeightError(f"no capacitor on top_p or top_n in {path}")
     return found
+
+
+def subcircuit(lines, cell, path):
+    """The body of one .subckt, from joined netlist lines."""
+    bodies = []
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            body = []
+        elif body is not None and words[:1] == [".ends"]:
+            bodies.append(body)
+            body = None
+        elif body is not None:
+            body.append(line)
+    if len(bodies) != 1:
+        raise WeightError(f"{len(bodies)} complete definitions of {cell} in {path}")
+    return bodies[0]
 
 
 # ----------------------------------------------------------------------

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import SpectrumError, analyse, main, read_wrdata
+from measure.spectrum import (SpectrumError, analyse, analyse_codes, main, read_wrdata,
+                              tone_phase)
 
 
 SAMPLES = 4096
@@ -150,3 +151,75 @@ def test_missing_column_fails(tmp_path):
     np.savetxt(path, np.arange(100.0))
     with pytest.raises(SpectrumError):
         read_wrdata(path, column=1)
+
+
+# ----------------------------------------------------------------------
+# Converter codes
+# ----------------------------------------------------------------------
+
+def codes_of(amplitude_dbfs, cycles=2031, samples=SAMPLES, bits=10):
+    full = 2 ** (bits - 1)
+    n = np.arange(samples)
+    vin = full * 10 ** (amplitude_dbfs / 20) * np.sin(2 * math.pi * cycles * n / samples + 0.2)
+    return np.floor(vin) + full
+
+
+def test_ideal_codes_at_minus_one_dbfs():
+    # 6.02 x 10 + 1.76 - 1 dB
+    result = analyse_codes(codes_of(-1.0), 2031)
+    assert result.sndr_db == pytest.approx(60.96, abs=0.3)
+    assert result.amplitude == pytest.approx(512 * 10 ** (-1 / 20), rel=0.002)
+
+
+def test_one_lsb_of_noise_on_the_codes():
+    # quantisation 1/12 plus 1 LSB2 of noise: 11.1 dB less
+    noise = np.random.default_rng(5).normal(0.0, 1.0, SAMPLES)
+    result = analyse_codes(codes_of(-1.0) + np.round(noise), 2031)
+    assert 60.96 - result.sndr_db == pytest.approx(11.1, abs=0.6)
+
+
+def test_clipped_codes_fail():
+    codes = np.clip(codes_of(0.5), 0, 1023)
+    with pytest.raises(SpectrumError, match="end of the code range"):
+        analyse_codes(codes, 2031)
+
+
+def test_codes_out_of_range_or_fractional_fail():
+    codes = codes_of(-1.0)
+    with pytest.raises(SpectrumError, match="outside"):
+        analyse_codes(codes + 600, 2031)
+    with pytest.raises(SpectrumError, match="whole numbers"):
+        analyse_codes(codes + 0.5, 2031)
+
+
+def test_tone_at_another_bin_fails():
+    with pytest.raises(SpectrumError):
+        analyse_codes(codes_of(-1.0, cycles=1021), 2031)
+
+
+# ----------------------------------------------------------------------
+# Phase of a tone
+# ----------------------------------------------------------------------
+
+def test_phase_of_a_delayed_sine():
+    frequency = 12.4e6
+    times = np.arange(256) * (1 / frequency) / 256
+    for delay in (200e-12, 400e-12):
+        record = 0.9 * np.sin(2 * math.pi * frequency * (times - delay)) + 0.01
+        phase, amplitude = tone_phase(record, times, frequency)
+        assert -phase / (2 * math.pi * frequency) == pytest.approx(delay, rel=1e-6)
+        assert amplitude == pytest.approx(0.9, rel=1e-9)
+
+
+def test_phase_leads_with_a_negative_delay():
+    frequency = 12.4e6
+    times = np.arange(256) * (1 / frequency) / 256
+    phase, _ = tone_phase(np.sin(2 * math.pi * frequency * times + 0.01), times, frequency)
+    assert phase == pytest.approx(0.01, rel=1e-6)
+
+
+def test_phase_needs_matching_times():
+    with pytest.raises(SpectrumError):
+        tone_phase(tone(samples=256), np.arange(128), 1e6)
+    with pytest.raises(SpectrumError):
+        tone_phase(np.zeros(256), np.arange(256) * 1e-9, 1e6)

@@ -107,3 +107,30 @@ def test_empty_netlist_fails(tmp_path):
     path.write_text("* nothing\n.end\n")
     with pytest.raises(WeightError, match="no capacitor"):
         capacitors(path)
+
+
+# ----------------------------------------------------------------------
+# One subcircuit of a larger netlist
+# ----------------------------------------------------------------------
+
+def test_array_alone_from_a_netlist_of_cells():
+    path = CASES / "weights_two_cells.spice"
+    # the comparator's 200 fF on each top plate counts only without cell
+    assert weights(capacitors(path))["p"]["top_ground_ff"] == pytest.approx(260.0)
+    table = weights(capacitors(path, cell="cdac_array"))
+    assert table["p"]["top_ground_ff"] == pytest.approx(60.0)
+    assert table["n"]["top_ground_ff"] == pytest.approx(30.0)
+    assert table["p"]["ff"]["s"] == pytest.approx(224 * UNIT_FF + 4.336, rel=1e-9)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(WeightError, match="0 complete definitions"):
+        capacitors(CASES / "weights_known.spice", cell="nocell")
+
+
+def test_cell_defined_twice_fails(tmp_path):
+    text = (CASES / "weights_known.spice").read_text()
+    path = tmp_path / "twice.spice"
+    path.write_text(text + "\n" + text)
+    with pytest.raises(WeightError, match="2 complete definitions"):
+        capacitors(path, cell="cdac_array")
