@@ -8,7 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
+import model_params  # noqa: E402
+import model_sndr  # noqa: E402
 from channel import codes, spice  # noqa: E402
+from measure import model  # noqa: E402
 
 # The reset, operating point and synchroniser edges cost about a third of a
 # one-conversion transient, so up to four inputs share one.
@@ -76,8 +79,30 @@ def convert(context, group, inputs):
     return results
 
 
+# ----------------------------------------------------------------------
+# The model on the same inputs
+# ----------------------------------------------------------------------
+
+# An ngspice transient has no device noise, and the schematic and the
+# extracted array carry no mismatch, so the model converts the held inputs
+# without kT/C, comparator noise, jitter and unit mismatch. Every other
+# parameter comes from the block runs at this corner.
+QUIET = {"ktc_noise_uv": 0.0, "sar_noise_uv": 0.0, "jitter_ps": 0.0, "unit_mismatch_pct": 0.0}
+
+
+def model_codes(context, inputs):
+    """The model's codes of (name, vin) inputs at the bench's corner."""
+    folder = context["folder"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    values, comments = model_params.parameters(context)
+    values.update(QUIET)
+    params = model.write_params(folder / "model.params", values, comments)
+    found = model.held_codes(params, [vin for _, vin in inputs], folder)
+    return {name: code for (name, _), code in zip(inputs, found)}
+
+
 def main():
-    context = spice.bench_context()
+    context = model_sndr.corner_context()
     if not channel.COSIM.is_file():
         raise spice.SpiceError(f"controller not built: {channel.COSIM} (make cosim)")
 
@@ -85,8 +110,11 @@ def main():
     groups = [inputs[first:first + PER_TRANSIENT] for first in range(0, len(inputs), PER_TRANSIENT)]
     jobs = [(f"group{number + 1}", lambda number=number, group=group: convert(context, number + 1, group))
             for number, group in enumerate(groups)]
+    jobs.append(("model", lambda: model_codes(context, inputs)))
+    done = channel.run_parallel(jobs)
+    modelled = done.pop("model")
     results = {}
-    for group_results in channel.run_parallel(jobs).values():
+    for group_results in done.values():
         results.update(group_results)
 
     for name, vin in inputs:
@@ -95,18 +123,23 @@ def main():
               f"ideal {codes.ideal_code(vin):4d}  error {result['error']:+d} LSB  "
               f"power {result['analog_power_uw']:.1f} uW  sign to flash {result['sign_to_flash_ns']:.3f} ns")
 
+    for name, vin in inputs:
+        print(f"# {name:10s} model code {modelled[name]:4d}  transistors {results[name]['code']:4d}  "
+              f"difference {modelled[name] - results[name]['code']:+d}")
+
     error = max(abs(result["error"]) for result in results.values())
     power = sum(result["analog_power_uw"] for result in results.values()) / len(results)
     delay = max(result["sign_to_flash_ns"] for result in results.values())
     print(f"error_lsb = {error}")
     print(f"analog_power_uw = {power:.2f}")
     print(f"sign_to_flash_ns = {delay:.4f}")
+    print(f"model_delta_lsb = {max(abs(modelled[name] - results[name]['code']) for name, _ in inputs)}")
     channel.report_cpu("conversion")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, codes.CodeError) as error:
+    except (spice.SpiceError, codes.CodeError, model.ModelError, model_params.ParameterError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)
