@@ -126,14 +126,15 @@ def comparator_load_ff(values, share):
 
 # Lines of the settling bench that change. The sampling network is left
 # out to keep the run short, because its switches are open through both
-# steps. S and U are driven and R..D at VCM from the start, the top plates
-# are released at 3 ns, B4 steps up at 6 ns and U1 to U3 swap their
-# references at 10 ns (VREFP to VREFN on the P side), a flash step of 96
-# Cu that keeps both top plates inside the rails.
+# steps. S and U are driven from the start, and R..D go to VCM at 1 ns
+# with an edge of dac_mid, because the VCM legs' gates are only boosted on
+# that edge. The top plates are released at 3 ns, B4 steps up at 6 ns and
+# U1 to U3 swap their references at 10 ns (VREFP to VREFN on the P side),
+# a flash step of 96 Cu that keeps both top plates inside the rails.
 SAMPLING = re.compile(r"^(XBP|XBN|XFP|XFN|CFP|CFN|CWP|CWN|XSP|XSN)", re.IGNORECASE)
 STEP_SOURCES = {
     "VTRKE":  "VTRKE  trk_e_s  0 pwl(0 {vdd} 3n {vdd} 3.05n 0)",
-    "VMID":   "VMID   mid_s    0 {vdd}",
+    "VMID":   "VMID   mid_s    0 pwl(0 0 1n 0 1.05n {vdd})",
     "VFLASH": "VFLASH flash_s  0 {vdd}",
     "VB4":    "VB4    b4_s     0 pwl(0 0 6n 0 6.05n {vdd})",
     "VCMPEN": "VCMPEN cmp_en_s 0 pwl(0 0 2n 0 2.05n {vdd})",
