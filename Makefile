@@ -11,7 +11,7 @@ KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds test signoff ci sampler crossed sar_deadline plots pending clean
+.PHONY: all cosim gds test signoff ci sampler crossed sar_deadline model_record plots pending clean
 
 all: cosim gds
 
@@ -74,6 +74,15 @@ crossed: cosim gds
 # A SAR decision 50 ps either side of the fall of its clock
 sar_deadline: cosim gds
 	$(SIGNOFF) sim signoff/logfoldsar.toml sar_deadline --corner tt,ss_cold --out $(BUILD)/sar_deadline
+
+# Long records of the model at tt: the model_sndr block runs give the
+# parameters, then a slow ramp, a 16384-point spectrum and SNDR sweeps of
+# input level and frequency
+model_record: gds
+	$(SIGNOFF) sim signoff/logfoldsar.toml model_sndr --corner tt --out $(BUILD)/model_record
+	$(PYTHON) benches/model_record.py $(BUILD)/model_record/spec/model_sndr/tt/model.params \
+	    --out $(BUILD)/model_record/records
+	$(PYTHON) doc/plots/plot_model.py $(BUILD)/model_record/records
 
 clean:
 	rm -rf $(BUILD)

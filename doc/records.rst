@@ -236,3 +236,244 @@ Both conversions stay within the 2 LSB of the conversion row. The bench
 has no row, because the two corners cost about 31 CPU minutes against the
 10 CPU minutes that the plan gives all deadline runs in CI.
 
+
+4. Channel model (``model_sndr`` and ``make model_record``)
+===========================================================
+
+The real-number model (``model/logfoldsar_model.sv``) runs the controller
+RTL in Icarus around an analog part that samples the input through a
+first-order track, redistributes charge on both sides of the CDAC,
+decides the sign and the flash as the held sign fires them, and compares
+the top plates with the SAR comparator's offset and noise.
+``benches/model_params.py`` takes every parameter from block runs at the
+bench's corner, and ``model_sndr`` and the conversion bench each make
+their own. The table gives the source of each group of parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block run
+   * - group weights, top-plate capacitance
+     - the extracted ``cdac_array`` of the bench's netlist, plus the
+       load on each top plate that gives the model the share of a B4
+       step on the settling run
+   * - unit mismatch
+     - cap_cmim at 1 %/sqrt(um2) for a 1.3225 um2 unit (0.87 %), drawn
+       unit by unit with the fixed seed 1
+   * - tracking time constant and its rise at full scale
+     - the sampler deck with a full-scale 12.4 MHz sine, one period of
+       256 points after 20 ns: phase lag and HD3
+   * - kT/C noise
+     - kT/C of each top plate at the corner's temperature, referred to
+       the input by the top-plate share
+   * - clock jitter
+     - 1 ps rms, an assumption
+   * - ladder taps
+     - operating point of the ladder with the bench sources
+   * - sign and flash thresholds, decision delays
+     - the sign detector and comparator 4 alone, bisected together in
+       five steps over 12 mV either side, then decisions 10 and 40 mV
+       above each threshold; the negative set takes the mirror of the
+       positive set's offset
+   * - SAR comparator offset and decision delay
+     - the comparator alone, eight decisions within 2.9 mV either side at
+       the top plates and eight more inside the bracket they leave
+   * - SAR comparator noise
+     - the ``sar_noise`` deck, an estimate from .noise
+   * - settling of flash and SAR steps
+     - the settling deck without its sampling network: a B4 step and a
+       swap of U1 to U3, each taken as the single pole through its 1 %
+       point
+
+4.1 SNDR at the corners
+-----------------------
+
+The table gives ``signoff sim signoff/logfoldsar.toml model_sndr`` at each
+corner, on the schematic blocks with the extracted CDAC array: 2031
+cycles in 4096 conversions (12.396 MHz) at -1 dBFS. With 8192 conversions
+the SNDR at ss_hot came out 0.18 dB higher (56.13 dB), and holding the
+sine in 20 ps steps in place of 100 ps moved it by 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - THD (dB)
+     - SAR noise (uV rms)
+     - kT/C (uV rms)
+     - Track (ps)
+     - Tracking HD3 (dBc)
+     - Top-plate share
+     - CPU (s)
+   * - tt
+     - 56.26
+     - -66.42
+     - 244
+     - 99
+     - 188
+     - -82.0
+     - 0.704
+     - 169
+   * - ss_hot
+     - 55.96
+     - -66.30
+     - 285
+     - 106
+     - 231
+     - -76.5
+     - 0.727
+     - 153
+   * - ss_cold
+     - 56.46
+     - -66.18
+     - 208
+     - 90
+     - 221
+     - -78.2
+     - 0.716
+     - 165
+   * - ff_hot
+     - 55.69
+     - -66.57
+     - 313
+     - 109
+     - 175
+     - -82.3
+     - 0.691
+     - 163
+
+The row ``model_sndr`` (54 dB) is met at every corner. The stretch row
+(56 dB) is met at tt and ss_cold and missed at ss_hot and ff_hot. The
+block runs take 137 to 154 s of the CPU time, the model 11 to 17 s.
+Noise is given at the top plates for the SAR comparator and at the input
+for kT/C.
+
+The SNDR at tt was split by rerunning the model with effects left out.
+Ideal parameters give 60.96 dB. The extracted array's weights and
+top-plate capacitance alone give 58.56 dB, because R is 0.84 % light
+and the code steps at its transitions are short by about 0.5 LSB. Unit
+mismatch brings this to 57.18 dB and noise without mismatch to
+57.44 dB. Settling leaves no measurable part at tt.
+
+4.2 Long records (``make model_record``)
+----------------------------------------
+
+``make model_record`` runs ``model_sndr`` at tt for its parameters, then
+``benches/model_record.py`` on the model with every effect on, and
+``doc/plots/plot_model.py`` draws the plots. The figures below are from
+one run (249 s of simulator CPU after the block runs). A slow ramp of
+1/16 LSB a conversion (16476 conversions) gives a worst DNL of +0.81 LSB
+and a worst INL of -0.88 LSB, with no missing code. A 16384-point record
+at 12.395 MHz and -1 dBFS gives 56.26 dB, as the 4096-point one does.
+
+The SNDR against input level at 12.396 MHz is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (dBFS)
+     - -40
+     - -20
+     - -10
+     - -6
+     - -3
+     - -1
+   * - SNDR (dB)
+     - 19.85
+     - 38.78
+     - 47.79
+     - 51.82
+     - 54.46
+     - 56.26
+
+Noise and unit mismatch take 1.2 and 0.6 dB of the 3.2 dB by which the
+-20 dBFS figure falls short of an ideal 10-bit converter. The SNDR
+against frequency at -1 dBFS is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - 1.105
+     - 4.950
+     - 8.551
+     - 12.396
+   * - SNDR (dB)
+     - 56.18
+     - 56.29
+     - 56.39
+     - 56.26
+
+.. image:: plots/model_spectrum.png
+
+.. image:: plots/model_linearity.png
+
+The INL steps by about 0.5 LSB every 64 codes, at each transition of R.
+
+4.3 Model against transistors
+-----------------------------
+
+The conversion bench converts its eight held inputs on the model too,
+without kT/C, comparator noise, jitter or unit mismatch, which the
+transistor transient does not have. The table gives one run of
+``signoff sim signoff/logfoldsar.toml conversion --corner tt`` (schematic
+with the extracted CDAC), 4314 s of simulator CPU with the model's block
+runs. Its model part ran with the settling run of an earlier revision,
+whose R..D moved to VCM without an edge of ``dac_mid``. The model's codes
+at tt were the same with the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Ideal
+     - Transistors
+     - Model
+   * - sign-4.3
+     - 507
+     - 507
+     - 507
+   * - sign+4.3
+     - 516
+     - 516
+     - 516
+   * - +T1-4.3
+     - 539
+     - 540
+     - 539
+   * - +T1+4.3
+     - 548
+     - 548
+     - 547
+   * - -T4-4.3
+     - 283
+     - 284
+     - 284
+   * - -T4+4.3
+     - 292
+     - 292
+     - 292
+   * - +T7-4.3
+     - 923
+     - 923
+     - 923
+   * - +T7+4.3
+     - 932
+     - 931
+     - 931
+
+``model_delta_lsb`` is 1 at tt (limit 2). The other corners were not run.
+
+4.4 Planted fault
+-----------------
+
+``tests/faults/boost_source_on_ground.patch`` draws the source of the
+bootstrap's boost device M11 on VSS, so the input switches' gates sit at
+VDD instead of VDD above the input. On a patched copy of the tree,
+``model_sndr`` at ss_hot measured tracking HD3 of -36.9 dBc, a time
+constant of 664 ps rising by 730 ps at full scale, and an SNDR of
+39.35 dB (155 s of CPU). The fault moves only the sampler's parameters,
+which the block runs measure at every corner.

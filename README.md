@@ -42,15 +42,16 @@ estimated wire loads. Errors are after correction.
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
 | tester_threshold, comparator 4 | 3 mV | 4.59 mV at tt and ff_hot, 2.53 mV at ss_cold, a bracket end reached at ss_hot | schematic, extracted CDAC | open |
-| model_sndr, model_sndr_stretch, model_agreement | 54 dB, 56 dB, 2 LSB | none | model not built | open |
+| model_sndr, model_sndr_stretch: SNDR at 12.396 MHz and -1 dBFS | 54 dB, 56 dB | 55.69 (ff_hot) to 56.46 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC; `signoff sim` runs, not the CI run | met; stretch missed at ss_hot and ff_hot |
+| model_agreement: worst code difference, eight held inputs | 2 LSB | 1 LSB at tt | model against schematic with extracted CDAC; `signoff sim` run at tt, not the CI run | met at tt, other corners not run |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | none | controller bench and flow not built | open |
 | flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | schematic | open |
 | flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | schematic | open |
 
 Rows marked open stand in `signoff/pending` with their reason, together
-with the parts that are not built yet: the real-number model, the
-controller's bench around it and its OpenROAD flow, two of the four
-planted faults, the deadlines and defaults of the sign and flash
+with the parts that are not built yet: the controller's bench around
+the model and its OpenROAD flow, the planted fault in the logic, the
+deadlines and defaults of the sign and flash
 decisions, the flash timing at ss_cold and the CI time. The comparator
 noise is an estimate from .noise, because ngspice has no periodic noise
 analysis.
@@ -116,6 +117,7 @@ conversion bench is two transients of four back-to-back conversions.
 | cdac_settle | about 2 minutes at ss_hot (wall) | | the planted fault's rerun took 123 s |
 | flash_stress | about 33 s (wall) | | |
 | sar_noise | about 1 s | | |
+| model_sndr | 169 s (153 to 169 s at the four corners) | the model's block runs, twice a corner, with the logic bench, flow and their faults: 40 CPU minutes | `signoff sim` runs, not the CI run; block runs take all but 11 to 17 s; its planted fault reruns it at every corner |
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME) took
 4541 s (76 minutes) of wall time on the 8-core machine, against the
@@ -144,11 +146,11 @@ failure stands in `signoff/pending`.
 | `signoff` | benches at every corner, specification rows, DRC, LVS and extraction of the array, planted faults |
 | ngspice 45 with d_cosim | every transistor simulation |
 | Verilator (`ngspice vlnggen`) | the controller inside ngspice |
-| Icarus Verilog | the controller's unit testbench |
+| Icarus Verilog | the controller's unit testbench and the channel model |
 | KLayout | drawing the CDAC array |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests |
-| matplotlib | the conversion plot of `make plots` (not needed by CI) |
+| matplotlib | the plots of `make plots` and `make model_record` (not needed by CI) |
 | IHP SG13G2 kit under `$PDK_ROOT` | models and PCells |
 
 Build the controller for co-simulation and the array, and convert the
@@ -163,8 +165,10 @@ Run every test and the whole sign-off (this is what CI runs):
 
 Longer runs are make targets whose results are kept in `doc/records.rst`:
 `make sampler` runs the sampler bench (Ron over 0 to 0.9 V and tracking
-HD3) at the four corners, and `make crossed` runs the block benches at
-six crossed corners (`corners/crossed.toml`).
+HD3) at the four corners, `make crossed` runs the block benches at six
+crossed corners (`corners/crossed.toml`), and `make model_record` runs
+the model at tt for a ramp linearity, a long spectrum and SNDR against
+input level and frequency.
 
 ## 4. Interface
 
@@ -218,9 +222,10 @@ reset.
 | `circuits/` | one SPICE subcircuit a block, `logfoldsar_core.sp` above them |
 | `layout/` | the drawing script of the CDAC array |
 | `rtl/` | the controller `logfoldsar_ctrl.sv` |
+| `model/` | the real-number model of the channel and its Icarus testbenches |
 | `cosim/` | the one-vector wrapper that `vlnggen` compiles for d_cosim |
 | `benches/` | ngspice decks and command benches run by `signoff` |
-| `measure/` | measurement code: code error, bisection, spectrum, noise integration, array weights, ngspice runner |
+| `measure/` | measurement code: code error, bisection, spectrum, linearity, noise integration, array weights, ngspice and model runners |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `tests/` | pytest tests, the controller testbench, planted faults |
