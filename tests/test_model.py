@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import codes, model
+from measure import codes, model, spectrum
 from measure.model import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -129,3 +129,32 @@ def test_codes_listing_must_be_whole():
         model.parse_codes("code 0 5\ncode 0 6\n", 1)
     with pytest.raises(ModelError):
         model.parse_codes("code 0 1024\n", 1)
+
+
+# ----------------------------------------------------------------------
+# Coherent tone
+# ----------------------------------------------------------------------
+
+def tone_sndr(params, folder):
+    found = model.tone_codes(params, 1024, 501, 0.9 * 10 ** (-1 / 20), 100, folder)
+    return spectrum.analyse_codes(found, 501).sndr_db
+
+
+def test_ideal_tone_is_ten_bits(tmp_path):
+    # 6.02 x 10 + 1.76 - 1 dB
+    assert tone_sndr(IDEAL, tmp_path) == pytest.approx(60.96, abs=0.5)
+
+
+def test_sampled_noise_of_one_lsb(tmp_path):
+    # 1 LSB rms at the input on top of 1/12 LSB2 of quantisation is
+    # 11.1 dB less
+    params = ideal_with(tmp_path, ktc_noise_uv=1e6 * codes.LSB)
+    assert 60.96 - tone_sndr(params, tmp_path) == pytest.approx(11.1, abs=0.7)
+
+
+def test_comparator_noise_of_one_lsb(tmp_path):
+    # The same noise at the comparator cost 9.8 dB in a 4096-point run,
+    # because each decision draws its own. Half or twice the noise moves
+    # the loss by 4 dB or more.
+    params = ideal_with(tmp_path, sar_noise_uv=1e6 * codes.LSB)
+    assert 60.96 - tone_sndr(params, tmp_path) == pytest.approx(9.8, abs=1.5)
