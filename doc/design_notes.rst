@@ -354,3 +354,22 @@ routing and extraction unless stated otherwise.
    recovery check from the synchroniser's rising edge to the CMP_READY
    edge 0.7 ns later failed by 0.72 ns. The clear is now its own register,
    set in reset and released on the falling edge that ends track.
+
+7.7 Flash step late at ss_cold behind the controller's delay
+   With 0.9 ns in the bridges the inputs at sign-4.3 and sign+4.3 LSB
+   converted to 512 and 511 against 507 and 516 at ss_cold, 5 LSB off
+   (``signoff sim ... conversion --corner ss_cold``, extracted CDAC). The
+   bridges delay the phases too, and the routed controller itself takes
+   0.99 ns from the falling edge of CLK to TRACK at the slow corner. Track
+   then ends near 6.9 ns, the prepare phase shrinks from about 1.75 ns to
+   1.1 ns, and the sign and flash decisions of these two inputs took 3.26
+   and 3.43 ns from the sign clock. The S and U step landed near 11.3 ns,
+   and the top-plate difference still moved by 45 and 112 mV in the last
+   0.3 ns before the R comparison, so R was decided on the step and the
+   later bits could not recover. With the clock and the phases through
+   the former 0.15 ns bridges, and only the comparator and DAC lines
+   through the new ones, both inputs converted exactly (sign to flash 2.78
+   and 2.82 ns, one transient at ss_cold). The same run at tt gives 1 LSB.
+   This is not fixed. The sampling and prepare edges must come from CLK in
+   the clock gating rather than from the controller's phases, or the sign
+   and flash must decide sooner at ss_cold.

@@ -125,7 +125,8 @@ given.
        bridges carry the same 0.9 ns.
      - The ``flow`` bench: flow_setup_slack includes these paths, and the
        bench fails when the report holds no path from CMP_READY to DAC_EN.
-       ``conversion`` with the 0.9 ns bridges.
+       ``conversion`` with the 0.9 ns bridges, which misses at ss_cold
+       (``doc/design_notes.rst`` 7.7).
    * - R3
      - With capacitor weights from the schematic, a drawn S group 0.5 %
        light moves codes by 1.1 LSB on either side of zero, which the
