@@ -46,6 +46,14 @@ TO_CORE = ["track", "flash", "sar"] + [f"en{k}" for k in range(5, -1, -1)] \
 FROM_CORE = ["sign"] + [f"therm{j}" for j in range(7, 0, -1)] + ["cmp_p", "cmp_n", "cmp_ready"]
 DOUT = [f"dout{k}" for k in range(9, -1, -1)]
 EVENTS = DOUT + ["drdy", "tdo", "tsync", "d_track"]
+DAC_PINS = [f"en{k}" for k in range(6)] + [f"up{k}" for k in range(6)]
+
+# Controller timing: input bridges, output ramps, and the extra hold of
+# DAC_EN and DAC_UP, so that a comparator edge reaches DAC_EN at VDD/2
+# after 0.15 + 0.7 + 0.1 / 2 = 0.9 ns
+BRIDGE_IN_S = 0.15e-9
+RAMP_OUT_S = 0.1e-9
+DAC_HOLD_S = 0.7e-9
 
 SAVED = ("v(vdd)", "i(vdd_src)", "v(vrefp_ideal)", "i(vvrefp_src)", "v(vcm_ideal)",
          "i(vvcm_src)", "v(ladp_ideal)", "i(vladp_src)", "v(ibias)", "v(xcore.sclk)")
@@ -134,18 +142,28 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         "+ " + " ".join(FROM_CORE),
         "+ vdd 0 logfoldsar_core",
         "",
-        "* controller: 0.9 ns from a comparator edge to DAC_EN at VDD/2, its",
-        "* routed slow-corner path with 47 fF and a 5% derate (0.83 ns, make",
-        "* flow) rounded up, as 0.77 ns in and a 0.26 ns ramp out (the full",
-        "* swing of its 0.16 ns 20-80% slew)",
+        "* controller: its inputs through bridges of 0.15 ns and its outputs",
+        "* with 0.1 ns ramps, so that the phases follow the clock as in the",
+        "* first channel. DAC_EN and DAC_UP are held 0.7 ns longer, so that a",
+        "* comparator edge reaches DAC_EN at VDD/2 0.9 ns later: the routed",
+        "* slow-corner path with 47 fF and a 5% derate (0.83 ns, make flow)",
+        "* rounded up.",
         "aadc [" + " ".join(CONTROL_IN) + "] [" + " ".join("d_" + n for n in CONTROL_IN) + "] to_logic",
         f".model to_logic adc_bridge(in_low={half:.4g} in_high={half:.4g} "
-        "rise_delay=0.77n fall_delay=0.77n)",
+        f"rise_delay={BRIDGE_IN_S:.4g} fall_delay={BRIDGE_IN_S:.4g})",
         "actl [" + " ".join("d_" + n for n in CONTROL_IN) + "] ["
         + " ".join(("d_" + n) if n in TO_CORE else n for n in CONTROL_OUT) + "] null ctrl",
         f'.model ctrl d_cosim simulation="{COSIM}" delay=1p',
-        "adac [" + " ".join("d_" + n for n in TO_CORE) + "] [" + " ".join(TO_CORE) + "] to_core",
-        f".model to_core dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=0.26n t_fall=0.26n)",
+    ]
+    for name in TO_CORE:
+        if name in DAC_PINS:
+            lines.append(f"ahold_{name} d_{name} d_{name}_late dac_hold")
+    lines += [
+        f".model dac_hold d_buffer(rise_delay={DAC_HOLD_S:.4g} fall_delay={DAC_HOLD_S:.4g})",
+        "adac [" + " ".join(("d_" + n + "_late") if n in DAC_PINS else ("d_" + n) for n in TO_CORE)
+        + "] [" + " ".join(TO_CORE) + "] to_core",
+        f".model to_core dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={RAMP_OUT_S:.4g} "
+        f"t_fall={RAMP_OUT_S:.4g})",
         "",
         "* 10 GOhm from every node to ground lets the operating point of the",
         "* floating plates, bootstraps and latches converge.",
