@@ -197,8 +197,10 @@ CMP_N. A bit still undecided at the fall of its clock is taken as 0. Its
 DAC_EN is then asserted with DAC_UP low, the code counts 0, and a later
 decision cannot change it. From a rising edge of CMP_READY to DAC_EN the
 routed controller takes 0.83 ns at the slow corner with the drivers' 47 fF
-and a 5 % derate (section 9), and the co-simulation's bridges carry
-0.9 ns. In reset every switch is open, so the bootstraps charge before the
+and a 5 % derate (section 9), and the channel decks carry 0.9 ns on
+that path. The clock and the phases pass through 0.15 ns bridges, so the
+routed controller's 0.99 ns from CLK to TRACK at the slow corner is not
+in the channel runs yet. In reset every switch is open, so the bootstraps charge before the
 first track.
 
 The registers of the SAR bits are given below.

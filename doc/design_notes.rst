@@ -353,7 +353,8 @@ routing and extraction unless stated otherwise.
    with CLK, clocks one register a bit, and the path from CMP_READY to
    DAC_EN is one gate, a register and one gate: 0.83 ns at the slow corner
    with the drivers' 47 fF and a 5 % derate, against the 0.2 ns that the
-   co-simulation's bridges assumed. The bridges now carry 0.9 ns.
+   co-simulation's bridges assumed. DAC_EN and DAC_UP now reach the
+   drivers 0.9 ns after a comparator edge (7.7).
 
 7.2 CMP_P follows CMP_READY
    Ready and the comparator's SR outputs leave the same NAND stage. In the
@@ -409,4 +410,11 @@ routing and extraction unless stated otherwise.
    and 2.82 ns, one transient at ss_cold). The same run at tt gives 1 LSB.
    This is not fixed. The sampling and prepare edges must come from CLK in
    the clock gating rather than from the controller's phases, or the sign
-   and flash must decide sooner at ss_cold.
+   and flash must decide sooner at ss_cold. Until then the channel decks
+   pass the clock and the phases through 0.15 ns bridges with 0.1 ns
+   ramps, as the first channel did, and hold DAC_EN and DAC_UP 0.7 ns
+   longer, so that a comparator edge reaches DAC_EN at VDD/2 after 0.9 ns.
+   With that, conversion gave 1 LSB at ss_cold and at ss_hot
+   (``signoff sim``, 4171 and 3835 s of CPU). The phases' own 0.99 ns is
+   left out of every channel run and stands in ``signoff/pending``
+   (``phase_delay``).

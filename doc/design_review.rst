@@ -124,12 +124,14 @@ given.
      - The SAR bits are registers set by CMP_READY gated with CLK, so the
        path can be timed (``doc/design_notes.rst`` 7.1). The flow bounds
        CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by 0.9 ns at the
-       slow corner with the drivers' 47 fF, and the co-simulation's
-       bridges carry the same 0.9 ns.
+       slow corner with the drivers' 47 fF, and the channel decks hold
+       DAC_EN and DAC_UP for the same 0.9 ns after a comparator edge.
      - The ``flow`` bench: flow_setup_slack includes these paths, and the
        bench fails when the report holds no path from CMP_READY to DAC_EN.
-       ``conversion`` with the 0.9 ns bridges, which misses at ss_cold
-       (``doc/design_notes.rst`` 7.7).
+       ``conversion`` at every corner. With 0.9 ns on every controller
+       input the conversion missed at ss_cold (5 LSB), from the phases'
+       delay (``doc/design_notes.rst`` 7.7), which is open in
+       ``signoff/pending`` (``phase_delay``).
    * - R3
      - With capacitor weights from the schematic, a drawn S group 0.5 %
        light moves codes by 1.1 LSB on either side of zero, which the

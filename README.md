@@ -220,8 +220,11 @@ The table lists the registers of the SAR bits.
 
 From a rising edge of CMP_READY to DAC_EN the routed controller takes
 0.83 ns at the slow corner with the drivers' load of 47 fF and a 5 %
-derate (flow bench, routed and extracted). The co-simulation's bridges
-carry 0.9 ns, the bound that the flow holds.
+derate (flow bench, routed and extracted). In the channel decks a
+comparator edge reaches DAC_EN and DAC_UP 0.9 ns later, the bound that
+the flow holds. The clock and the phases pass through 0.15 ns bridges:
+the routed controller's 0.99 ns from CLK to TRACK at the slow corner is
+not in the channel runs yet (design notes, section 7.7).
 
 In tester mode (TEST high at the start of a conversion) a conversion takes
 12 clocks. The frame below leaves on TDO on the rising edges at 12 to 44 ns,
