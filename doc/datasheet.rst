@@ -41,7 +41,7 @@ The features are listed below.
 * Tester mode that stops after the flash and shifts out the raw
   thermometer code and a redundancy-use flag (RED), so a production
   tester can find each flash threshold.
-* Analog power of 729.8 uW at tt (section 6).
+* Analog power of 729.1 uW at tt (section 6).
 
 2. Block diagram
 ================
@@ -281,46 +281,41 @@ The channel benches simulate the schematic with the extracted CDAC array,
 and every block other than the array is a schematic with junction areas
 and estimated wire loads.
 
-=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
-Row                    Limit           Worst figure                Corner        Margin         Correction  Source                             Run  State
-=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
-conversion_typical     max 2 LSB       1 LSB                       tt            1 LSB          after       schematic, extracted CDAC          CI   met
-conversion             max 2 LSB       1 LSB                       every corner  1 LSB          after       schematic, extracted CDAC          CI   met
-flash_offset_sigma     max 8 mV        6.23 mV                     ss_cold       1.77 mV        before      schematic                          CI   met
-flash_in_range         max 100 %       38.3 %                      ss_cold       61.7 %         before      schematic                          CI   met
-sar_comparator_noise   max 0.6 mV rms  0.31 mV rms                 ff_hot        0.29 mV rms                schematic, .noise estimate         CI   met
-cdac_settling          max 2.5 ns      2.29 ns                     ss_hot        0.21 ns                    extracted CDAC                     CI   met
-tester_threshold       max 3 mV        6 mV or more (bracket end)  ss_hot        -3 mV or less  before      schematic, extracted CDAC          CI   open, best 2.53 mV at ss_cold
-analog_power           max 1000 uW     729.8 uW                    tt            270.2 uW                   schematic, extracted CDAC          CI   met
-model_sndr             min 54 dB       none                                                     after       model                                   open, no model_sndr bench yet
-model_sndr_stretch     min 56 dB       none                                                     after       model                                   open, a stretch row that gates nothing
-model_agreement        max 2 LSB       none                                                     after       model against the channel benches       open, no model run on the held inputs yet
-logic_bench            max 0 failures  0                           tt            0                          model, controller RTL              RTL  met, still listed as pending
-logic_reset            max 0 unknown   0                           tt            0                          controller RTL                     RTL  met, still listed as pending
-flow_violations        max 0           not recorded                slow, fast                               routed controller                       open
-flow_setup_slack       min 0 ns        not recorded                slow, fast                               routed controller                       open
-flow_hold_slack        min 0 ns        not recorded                slow, fast                               routed controller                       open
-cdac_settling (array)  max 2.5 ns      2.29 ns                     ss_hot        0.21 ns                    extracted CDAC                     CI   met
-flash_overstress       max 0 V         0.19 V beyond VDD           tt            -0.19 V                    schematic                          CI   open, best 0.16 V at ff_hot
-flash_top_plate        min -0.3 V      -0.37 V                     ss_cold       -0.07 V                    schematic                          CI   open, best -0.27 V at ff_hot
-=====================  ==============  ==========================  ============  =============  ==========  =================================  ===  =========================================
+======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
+Row                     Limit            Worst figure                 Corner         Margin          Correction   Source                              Run   State
+======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
+conversion_typical      max 2 LSB        1 LSB                        tt             1 LSB           after        schematic, extracted CDAC           CI    met
+conversion              max 2 LSB        1 LSB                        every corner   1 LSB           after        schematic, extracted CDAC           CI    met
+flash_offset_sigma      max 8 mV         6.23 mV                      ss_cold        1.77 mV         before       schematic                           CI    met
+flash_in_range          max 100 %        38.3 %                       ss_cold        61.7 %          before       schematic                           CI    met
+sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
+cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
+tester_threshold        max 3 mV         3.09 mV                      ss_cold        -0.09 mV        before       schematic, extracted CDAC           CI    open, 1.78 mV at the other corners
+analog_power            max 1000 uW      729.1 uW                     tt             270.9 uW                     schematic, extracted CDAC           CI    met
+model_sndr              min 54 dB        55.69 dB                     ff_hot         1.69 dB         after        model                               CI    met
+model_sndr_stretch      min 56 dB        55.69 dB                     ff_hot         -0.31 dB        after        model                               CI    missed at ss_hot and ff_hot, gates nothing
+model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
+logic_bench             max 0 failures   0                            tt             0                            model, controller RTL               CI    met
+logic_reset             max 0 unknown    0                            tt             0                            controller RTL                      CI    met
+flow_violations         max 0            0                            slow, fast     0                            routed controller                   CI    met
+flow_setup_slack        min 0 ns         0.044 ns                     slow, fast     0.044 ns                     routed controller, extracted        CI    met
+flow_hold_slack         min 0 ns         0.123 ns                     slow, fast     0.123 ns                     routed controller, extracted        CI    met
+cdac_settling (array)   max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
+flash_overstress        max 0 V          0.19 V beyond VDD            tt             -0.19 V                      schematic                           CI    open, best 0.16 V at ff_hot
+flash_top_plate         min -0.3 V       -0.37 V                      ss_cold        -0.07 V                      schematic                           CI    open, met at ff_hot only (-0.27 V)
+======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 
-Figures marked CI come from the CI run of 4d58292. Figures marked RTL come
-from one run of ``signoff sim signoff/logfoldsar.toml logic_bench --corner
-tt`` on the model at its ideal parameters.
-
-The first cdac_settling row is the channel's, and the second belongs to
-the drawn array's own configuration. Both simulate the extracted array
-with its drivers and the SAR comparator as load. The tester_threshold
-figure at ss_hot reached an end of the bisection bracket, which spans
-6 mV either side of the reference threshold, and tt and ff_hot gave
-4.59 mV. In that run the reference was comparator 4 alone on its own
-edges. The bench now takes it from the folding flash with the channel's
-phase edges replayed, and has not been through CI since. The channel
-figures also predate the SAR bit registers and the 0.9 ns bridges of
-section 5.1. The flow rows have no recorded figure, although the flow
-has been run (section 9). The project's rows flash_overstress and
-flash_top_plate are missed at every corner.
+Every figure comes from the CI run of 74a0d38 (``.ci/run`` on a fresh
+clone). The channel benches simulate the schematic with the extracted CDAC
+array. The first cdac_settling row is the channel's, and the second
+belongs to the drawn array's own configuration. Both simulate the
+extracted array with its drivers and the SAR comparator as load. The
+tester_threshold figure compares comparator 4's threshold in tester mode
+with the direct bench, the folding flash on its own ladder fired on the
+channel's replayed edges (design notes, section 4.2). The channel runs
+carry the routed controller's 0.9 ns from a comparator edge to DAC_EN, but
+not its 0.99 ns from CLK to the phases at the slow corner (section 9).
+The project's rows flash_overstress and flash_top_plate are missed.
 
 The analog power includes about 250 uW in the ladder. The first
 conversion after reset alone reads 740 to 745 uW at tt (design notes,
@@ -344,31 +339,47 @@ one LSB.
 
 The specification asks for at least 54 dB SNDR from the model for a
 near-Nyquist tone at -1 dBFS (12.4 MHz), with the model's parameters taken
-from block runs at the same corner, and for 56 dB as a stretch. This
-revision has no model_sndr bench, so the row is open and has no figure.
-The noise and distortion budget of the architecture (section 6) allows
-1.13 mV rms in all at 54 dB. The table gives each line of that budget
-with the figure that stands against it now.
+from block runs at the same corner, and for 56 dB as a stretch. The
+model (``model/logfoldsar_model.sv``) runs the controller RTL around a
+real-number analog part whose parameters come from block runs that the
+``model_sndr`` bench makes at its corner: the extracted array's group
+weights and top-plate capacitance, unit mismatch of the MIM capacitors
+with a fixed seed, the sampler's tracking time constant and HD3, kT/C,
+the ladder taps, the sign and flash thresholds and delays, the SAR
+comparator's offset, delay and .noise estimate, and the settling of the
+flash and SAR steps. Clock jitter is an assumption of 1 ps rms. The table
+gives the SNDR of a 4096-point coherent record (2031 cycles, 12.396 MHz)
+at each corner (CI run of 74a0d38).
 
-===========================  ===============  ============================================================================
-Source                       Budget (mV rms)  Figure now
-===========================  ===============  ============================================================================
-quantization                 0.51
-SAR comparator               0.40             0.21 to 0.31 mV rms, estimate from .noise (CI run)
-sampling kT/C                0.10
-tracking distortion          0.32             HD3 -81.7 dBc at ss_hot (make sampler), -76.1 dBc at sf_cold (make crossed)
-CDAC mismatch                0.35             group weights -0.84 to +1.68 % off their ratios, extracted array (section 8)
-settling residue and jitter  0.21             cdac_settling 2.29 ns at ss_hot (CI run)
-total                        0.83             56.7 dB if every line holds its budget
-===========================  ===============  ============================================================================
+==========  =========  =========  ===================
+Corner      SNDR (dB)  THD (dB)   Stretch (56 dB)
+==========  =========  =========  ===================
+tt          56.26      -66.42     met
+ss_hot      55.96      -66.30     missed
+ss_cold     56.46      -66.18     met
+ff_hot      55.69      -66.57     missed
+==========  =========  =========  ===================
+
+The noise and distortion budget of the architecture (section 6) allows
+1.13 mV rms in all at 54 dB. At tt the model gives 60.96 dB with ideal
+parameters, 58.56 dB with the extracted weights alone (R is 0.84 % light),
+and 57.18 dB with unit mismatch added (run records, section 4.1).
+
+.. image:: plots/model_spectrum.png
+   :alt: Spectrum of the model's 16384-point record at tt
 
 7.2 Linearity
 -------------
 
-No linearity record exists yet. The spectrum of a near-Nyquist tone and
-the transfer curve with its DNL and INL, from a code-density histogram of
-the model's long record, are drawn by the make target ``model_record``
-and will be added here when that record has been run.
+A slow ramp of 1/16 LSB a conversion on the model at tt (``make
+model_record``, 16476 conversions, every effect on) gives a worst DNL of
++0.81 LSB and a worst INL of -0.88 LSB after correction, with no missing
+code. A 16384-point record at 12.395 MHz and -1 dBFS gives 56.26 dB. The
+SNDR against input level and frequency is in the run records, section
+4.2.
+
+.. image:: plots/model_linearity.png
+   :alt: Transfer curve, DNL and INL of the model at tt
 
 7.3 Noise
 ---------
@@ -435,8 +446,9 @@ The controller goes through the stock OpenROAD flow on sg13g2_stdcell to
 routing (``make flow``, the ``flow`` bench). The routed design is
 extracted and timed at the slow corner (1.08 V, 125 C) and the fast
 corner (1.32 V, -40 C) with a 5 % derate. The constraints bound the path
-from CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by the 0.9 ns of the
-co-simulation's bridges, with 47 fF on every driver output.
+from CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by 0.9 ns, the
+delay that the channel decks give that path, with 47 fF on every driver
+output.
 
 The SAR bits are registers so that this path can be timed. CMP_READY,
 gated with CLK, clocks one register a bit, and the path to DAC_EN is one
@@ -450,13 +462,18 @@ Figure                            Value         Run
 ================================  ============  ============================
 CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
 CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
-route violations                  not recorded
-worst setup slack, slow and fast  not recorded
-worst hold slack, slow and fast   not recorded
+route violations                  0             CI run of 74a0d38
+worst setup slack, slow and fast  0.044 ns      CI run of 74a0d38
+worst hold slack, slow and fast   0.123 ns      CI run of 74a0d38
+CLK fall to TRACK, slow corner    0.99 ns       design notes 7.7
 ================================  ============  ============================
 
-The rows flow_violations, flow_setup_slack and flow_hold_slack stay open
-until a recorded run of the flow bench gives their figures.
+The phases leave the controller 0.99 ns after the fall of CLK at the slow
+corner. The channel decks still pass the clock and the phases through
+0.15 ns bridges, and with that delay on every controller input the
+conversion missed by 5 LSB at ss_cold (design notes, section 7.7). The
+sampling and prepare edges must come from CLK in the clock gating, which
+is not done yet.
 
 10. Verification
 ================
@@ -499,16 +516,19 @@ with no delay and resets within a conversion.
 Each planted fault is a patch that ``signoff`` applies to a copy of the
 design, which must then fail where the table says.
 
-==================  ==============================================================================  ================
-Fault               Slip                                                                            Caught by
-==================  ==============================================================================  ================
-driver_long_pmos    VREFP leg of the S and U plate driver drawn with l=1.3u for 0.13u               cdac_settling
-red_interval_bound  upper bound of the nominal SAR part for S = 0 and every c = 1 written as 64     logic_bench
-s_track_slice       the layout's full-row test slices its list, so S is drawn on the binary tracks  LVS of the array
-==================  ==============================================================================  ================
+======================  ==============================================================================  ================
+Fault                   Slip                                                                            Caught by
+======================  ==============================================================================  ================
+driver_long_pmos        VREFP leg of the S and U plate driver drawn with l=1.3u for 0.13u               cdac_settling
+boost_source_on_ground  source of the bootstrap's boost device on VSS in place of the input             model_sndr
+red_interval_bound      upper bound of the nominal SAR part for S = 0 and every c = 1 written as 64     logic_bench
+s_track_slice           the layout's full-row test slices its list, so S is drawn on the binary tracks  LVS of the array
+======================  ==============================================================================  ================
 
-The circuit fault that must move a figure of the model comes with the
-model_sndr bench and is not planted yet.
+The bootstrap fault leaves the input switches' gates at VDD, so their
+resistance follows the input. The sampler run of model_sndr then gives
+tracking HD3 near -37 dBc at ss_hot, and the model's SNDR falls to
+39.35 dB there (run records, section 4).
 
 10.3 Not verified
 -----------------
@@ -518,34 +538,21 @@ The table gives every entry of ``signoff/pending`` in plain words.
 ========================  ============================================================================================
 Entry                     What is not verified
 ========================  ============================================================================================
-tester_threshold          Comparator 4's threshold found in tester mode misses the 3 mV agreement at tt, ss_hot and
-                          ff_hot. In the channel its taps sit short of nominal, because the ladder's current drops
-                          across the bench resistors and the end segments.
-model_sndr                The model has no SNDR bench, so the main figure of the specification has no value.
-model_agreement           The conversion bench does not run the model, so model and transistors are not compared.
-model                     The model runs only at its ideal parameters. No bench gives it the weights of the extracted
-                          array, unit mismatch or kT/C noise.
-fault_model               No planted circuit fault moves a figure of the model.
-logic_bench, logic_reset  The controller's bench and its reset test are listed as not built, although both are in
-                          this revision and meet their rows (section 6).
-fault_controller          The controller's planted fault is listed as missing, although red_interval_bound is in
-                          this revision.
-flow rows and flow        The flow has run (section 9), but none of the three row figures is recorded. The entry
-                          of the flow still names a 0.2 ns bound where the flow now holds 0.9 ns.
+tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 1.78 mV
+                          at tt, ss_hot and ff_hot, and misses the 3 mV agreement at ss_cold (3.09 mV).
 flash_overstress          At full scale a gate of an unselected flash set sees up to 0.19 V beyond VDD, because the
                           bootstrap's falling edge kicks a floating bottom plate.
 flash_top_plate           At full scale a flash top plate falls to -0.37 V at ss_cold, where the diode clamps do not
                           hold it above -0.3 V.
+phase_delay               The routed controller's 0.99 ns from CLK to its phases at the slow corner is not in the
+                          channel runs, and with it the conversion missed at ss_cold.
 flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
                           budget. Conversions are still correct because the flash is read at 12 ns.
 flash_mc_boot_rail        flash_mc feeds the flash samplers' gates from a bench source through 200 Ohm instead of the
-                          bootstrap block.
+                          bootstrap block, and fires the comparators on its own edges, so the channel's tap settling
+                          is not in flash_in_range.
 decision_deadlines        The sign and flash decisions have no deadline or default. An input of exactly 0 V at ss_cold
                           leaves the sign detector metastable (code 64 against 512), a flash decision after the THERM
                           read still switches its capacitor, and the hold latches are not exclusive.
-ci_time                   CI took 4541 s against its 30-minute aim, mostly in the conversion and threshold benches.
+ci_time                   CI took 5819 s against its 30-minute aim, mostly in the conversion and threshold benches.
 ========================  ============================================================================================
-
-The whole channel has not been run at the crossed corners of
-``make crossed``, where only the block benches ran (run records,
-section 2).

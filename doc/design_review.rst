@@ -122,7 +122,7 @@ given.
        0.2 ns and a 4 ns clock constraint shows positive slack.
      - blocks the specification
      - The SAR bits are registers set by CMP_READY gated with CLK, so the
-       path can be timed (``doc/design_notes.rst`` 7.1). The flow bounds
+       path can be timed (design notes, section 7.1). The flow bounds
        CMP_READY, CMP_P and CMP_N to DAC_EN and DAC_UP by 0.9 ns at the
        slow corner with the drivers' 47 fF, and the channel decks hold
        DAC_EN and DAC_UP for the same 0.9 ns after a comparator edge.
@@ -130,7 +130,7 @@ given.
        bench fails when the report holds no path from CMP_READY to DAC_EN.
        ``conversion`` at every corner. With 0.9 ns on every controller
        input the conversion missed at ss_cold (5 LSB), from the phases'
-       delay (``doc/design_notes.rst`` 7.7), which is open in
+       delay (design notes, section 7.7), which is open in
        ``signoff/pending`` (``phase_delay``).
    * - R3
      - With capacitor weights from the schematic, a drawn S group 0.5 %
@@ -156,10 +156,10 @@ given.
        now the folding flash on its own ladder with the real bootstraps,
        its phase edges replayed from a tester-mode conversion of the
        channel at the same corner, read at the controller's THERM read
-       with the default 0 (``doc/design_notes.rst`` 4.2).
-     - ``threshold`` at every corner: 1.78 mV at tt and at ss_hot in
-       ``signoff sim`` runs before the bridge delays changed; the CI run
-       gives every corner.
+       with the default 0 (design notes, section 4.2).
+     - ``threshold`` at every corner (CI run of 74a0d38): 1.78 mV at tt,
+       ss_hot and ff_hot, 3.09 mV at ss_cold, which stays open in
+       ``signoff/pending`` after three recorded attempts.
    * - V2
      - ``flash_mc`` feeds the samplers' gate rails from a behavioural
        source, and runs trapezoidal at reltol 1e-3 with a 1.5 ns track.
@@ -210,10 +210,12 @@ given.
        transient, parallel runs sized by the CPU affinity. Looser
        tolerances were measured and not taken, because only reltol saves
        much and it moves the sign to flash delay by 19 ps
-       (``doc/design_notes.rst`` 5.4).
+       (design notes, section 5.4).
      - Each command bench prints its simulator CPU; the README records
-       them with the CI time. The conversion bench still misses its
-       budget, as the README states.
+       them with the CI time (5819 s in the CI run of 74a0d38, with the
+       model, the controller's bench, the flow and their faults). The
+       conversion and threshold benches still miss their budgets, as the
+       README states, and ``ci_time`` stays open.
    * - V6
      - The S and U drivers carried a VCM pump that is never used (16
        pumps of about 12 MOS and a 100 fF capacitor each).
