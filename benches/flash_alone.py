@@ -30,6 +30,17 @@ AFTER_SAMPLE_NS = 6.5
 EDGE_NS = 0.05
 
 
+# bench driver of one control line: an inverter pair
+DRIVE = [
+    ".subckt drive in out VDD VSS",
+    "XMP1 mid in VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    "XMN1 mid in VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+    "XMP2 out mid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u",
+    "XMN2 out mid VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+    ".ends drive",
+]
+
+
 def conversion_ns(track_ns):
     return track_ns + AFTER_SAMPLE_NS
 
@@ -85,15 +96,7 @@ def control_lines(conversions, sel_fired, track_ns=TRACK_NS):
         "sel_h":  _pwl(sel["sel_h"], False),
         "sel_l":  _pwl(sel["sel_l"], False),
     }
-    lines = [
-        "* control, each through its own inverter pair",
-        ".subckt drive in out VDD VSS",
-        "XMP1 mid in VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "XMN1 mid in VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "XMP2 out mid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u",
-        "XMN2 out mid VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        ".ends drive",
-    ]
+    lines = ["* control, each through its own inverter pair"] + DRIVE
     for name, wave in waves.items():
         lines.append(f"V{name} {name}_src 0 PWL({wave})")
         lines.append(f"XD{name} {name}_src {name} vdd 0 drive")

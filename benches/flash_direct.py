@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
+import flash_alone  # noqa: E402
 from channel import spice  # noqa: E402
 from measure import bisect  # noqa: E402
 
@@ -76,15 +77,7 @@ def edges_from(figures, names):
 def phase_lines(times, shift):
     """Each phase from a bench source through an inverter pair, its edges
     at the channel's times less shift."""
-    lines = [
-        "* phases, each through its own inverter pair",
-        ".subckt drive in out VDD VSS",
-        "XMP1 mid in VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "XMN1 mid in VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "XMP2 out mid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u",
-        "XMN2 out mid VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        ".ends drive",
-    ]
+    lines = ["* phases, each through its own inverter pair"] + flash_alone.DRIVE
     edge = channel.EDGE
     for name, before in PHASES:
         level = before

@@ -551,6 +551,9 @@ flash_timing              At ss_cold the sign and flash take about 2.9 ns from t
 flash_mc_boot_rail        flash_mc feeds the flash samplers' gates from a bench source through 200 Ohm instead of the
                           bootstrap block, and fires the comparators on its own edges, so the channel's tap settling
                           is not in flash_in_range.
+model_flash_offsets       The model gives every flash comparator comparator 4's systematic offset from the
+                          comparator-alone bench, with no random comparator offsets and without the channel's tap
+                          settling (1.5 to 8.4 mV below nominal).
 decision_deadlines        The sign and flash decisions have no deadline or default. An input of exactly 0 V at ss_cold
                           leaves the sign detector metastable (code 64 against 512), a flash decision after the THERM
                           read still switches its capacitor, and the hold latches are not exclusive.

@@ -194,8 +194,8 @@ simulations at the corner named.
    was 389.94 mV at tt, 5.16 mV below the 395.10 mV that the same
    comparator gave on its own bench (``threshold`` in the CI run of the
    first channel), and more than 6 mV below it at ss_hot. Short runs at
-   tt, one change at a time on the comparator-alone bench, gave these
-   thresholds:
+   tt on the schematic, one change at a time on the comparator-alone
+   bench, gave these thresholds:
 
    ==================================================  ==============
    Comparator-alone bench at tt                        Threshold (mV)

@@ -276,7 +276,7 @@ their own. The table gives the source of each group of parameters.
      - the sign detector and comparator 4 alone, bisected together in
        five steps over 12 mV either side, then decisions 10 and 40 mV
        above each threshold; the negative set takes the mirror of the
-       positive set's offset
+       positive set's offset, and every comparator takes comparator 4's
    * - SAR comparator offset and decision delay
      - the comparator alone, eight decisions within 2.9 mV either side at
        the top plates and eight more inside the bracket they leave
@@ -344,6 +344,15 @@ sine in 20 ps steps in place of 100 ps moved it by 0.01 dB.
      - -82.3
      - 0.691
      - 163
+
+The model's comparator offsets are systematic only: comparator 4's
+offset from the comparator-alone bench stands for all seven comparators,
+and neither the flash nor the SAR comparator gets a random offset. That
+bench fires the comparator on its own edges, so the channel's tap settling
+at the flash decision, which puts comparator 4's threshold 1.5 mV (tt) to
+8.4 mV (ss_hot) below nominal (design notes, section 4.2), is not in the
+model either. Both stay within the correction range, so the SNDR does not
+see them, and they stand in ``signoff/pending`` (``model_flash_offsets``).
 
 The row ``model_sndr`` (54 dB) is met at every corner. The stretch row
 (56 dB) is met at tt and ss_cold and missed at ss_hot and ff_hot. The
