@@ -49,11 +49,14 @@ EVENTS = DOUT + ["drdy", "tdo", "tsync", "d_track"]
 DAC_PINS = [f"en{k}" for k in range(6)] + [f"up{k}" for k in range(6)]
 
 # Controller timing: input bridges, output ramps, and the extra hold of
-# DAC_EN and DAC_UP, so that a comparator edge reaches DAC_EN at VDD/2
-# after 0.15 + 0.7 + 0.1 / 2 = 0.9 ns
+# each output, so that a comparator edge reaches DAC_EN at VDD/2 after
+# 0.15 + 0.7 + 0.1 / 2 = 0.9 ns, and a rising CLK edge reaches TRACK, FLASH
+# and SAR after 0.15 + 1.05 + 0.1 / 2 = 1.25 ns (routed, slow corner, 5%
+# derate: 0.83 and 1.22 ns, make flow, rounded up)
 BRIDGE_IN_S = 0.15e-9
 RAMP_OUT_S = 0.1e-9
 DAC_HOLD_S = 0.7e-9
+PHASE_HOLD_S = 1.05e-9
 
 SAVED = ("v(vdd)", "i(vdd_src)", "v(vrefp_ideal)", "i(vvrefp_src)", "v(vcm_ideal)",
          "i(vvcm_src)", "v(ladp_ideal)", "i(vladp_src)", "v(ibias)", "v(xcore.sclk)")
@@ -143,11 +146,10 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         "+ vdd 0 logfoldsar_core",
         "",
         "* controller: its inputs through bridges of 0.15 ns and its outputs",
-        "* with 0.1 ns ramps, so that the phases follow the clock as in the",
-        "* first channel. DAC_EN and DAC_UP are held 0.7 ns longer, so that a",
-        "* comparator edge reaches DAC_EN at VDD/2 0.9 ns later: the routed",
-        "* slow-corner path with 47 fF and a 5% derate (0.83 ns, make flow)",
-        "* rounded up.",
+        "* with 0.1 ns ramps. DAC_EN and DAC_UP are held 0.7 ns longer and the",
+        "* phases 1.05 ns, the routed slow-corner delays with a 5% derate",
+        "* (make flow) rounded up. The phases lead by half a clock and pass",
+        "* the clock gating's latches on the falling edge.",
         "aadc [" + " ".join(CONTROL_IN) + "] [" + " ".join("d_" + n for n in CONTROL_IN) + "] to_logic",
         f".model to_logic adc_bridge(in_low={half:.4g} in_high={half:.4g} "
         f"rise_delay={BRIDGE_IN_S:.4g} fall_delay={BRIDGE_IN_S:.4g})",
@@ -156,11 +158,12 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         f'.model ctrl d_cosim simulation="{COSIM}" delay=1p',
     ]
     for name in TO_CORE:
-        if name in DAC_PINS:
-            lines.append(f"ahold_{name} d_{name} d_{name}_late dac_hold")
+        hold = "dac_hold" if name in DAC_PINS else "phase_hold"
+        lines.append(f"ahold_{name} d_{name} d_{name}_late {hold}")
     lines += [
         f".model dac_hold d_buffer(rise_delay={DAC_HOLD_S:.4g} fall_delay={DAC_HOLD_S:.4g})",
-        "adac [" + " ".join(("d_" + n + "_late") if n in DAC_PINS else ("d_" + n) for n in TO_CORE)
+        f".model phase_hold d_buffer(rise_delay={PHASE_HOLD_S:.4g} fall_delay={PHASE_HOLD_S:.4g})",
+        "adac [" + " ".join("d_" + n + "_late" for n in TO_CORE)
         + "] [" + " ".join(TO_CORE) + "] to_core",
         f".model to_core dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={RAMP_OUT_S:.4g} "
         f"t_fall={RAMP_OUT_S:.4g})",

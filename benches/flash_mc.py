@@ -3,6 +3,7 @@
 # flash_mc.py    flash thresholds and SAR offset, one mismatch draw
 # ----------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -169,6 +170,8 @@ def main():
     used = range_used_pct([errors[name] for name in flash], flash, errors["sar"])
     print(f"sar_offset_mv = {errors['sar']:.3f}")
     print(f"range_used_pct = {used:.2f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# flash_mc: {cpu.ru_utime + cpu.ru_stime:.0f} s of simulator CPU")
 
 
 if __name__ == "__main__":

@@ -171,18 +171,20 @@ are computed from the 0.9 V bench reference.
 --------------
 
 A conversion takes 10 clocks (40 ns). Time is counted from the rising edge
-that starts it. The table gives the edges as the controller and the clock
-gating produce them.
+that starts it. The controller sets TRACK, FLASH and SAR on the rising edge
+half a clock ahead, and the clock gating takes them in latches that are
+open while CLK is low, so every phase moves on a falling edge of CLK
+itself. The table gives the edges as the clock gating produces them.
 
 =========  =======  ========================================================================================
 Time (ns)  Edge     Action
 =========  =======  ========================================================================================
 -2 to 6    falling  Track, from the fall at 38 ns of the previous conversion, with the top plates at VTOP.
-6          falling  TRACK falls and FLASH rises. The top switches open, then the input TGs.
+6          falling  Track ends and the flash phase starts. The top switches open, then the input TGs.
 6 to 8              Prepare. The flash samplers move to both reference sets and every CDAC plate floats.
 8          rising   The sign detector fires. Its held decision (SEL_H or SEL_L) fires the seven comparators.
 8 to 12             The flash latches drive S and U, and the flash step settles.
-10         falling  FLASH falls and SAR rises. R..D move to VCM.
+10         falling  The flash phase ends and the SAR phase starts. R..D move to VCM.
 12         rising   The controller reads SIGN and THERM[7:1]. The SAR comparator makes decision R.
 14 to 34   falling  The cycle moves on to the next bit, and the bit just ended is frozen.
 16 to 36   rising   Decisions B4, B3, B2, B1, B0 and L, one a clock.
@@ -198,10 +200,10 @@ DAC_EN is then asserted with DAC_UP low, the code counts 0, and a later
 decision cannot change it. From a rising edge of CMP_READY to DAC_EN the
 routed controller takes 0.83 ns at the slow corner with the drivers' 47 fF
 and a 5 % derate (section 9), and the channel decks carry 0.9 ns on
-that path. The clock and the phases pass through 0.15 ns bridges, so the
-routed controller's 0.99 ns from CLK to TRACK at the slow corner is not
-in the channel runs yet. In reset every switch is open, so the bootstraps charge before the
-first track.
+that path. From a rising edge of CLK to TRACK, FLASH and SAR it takes
+1.22 ns at the slow corner (section 9), under the 1.7 ns that the clock
+gating's latches allow, and the channel decks carry 1.25 ns. In reset
+every switch is open, so the bootstraps charge before the first track.
 
 The registers of the SAR bits are given below.
 
@@ -465,15 +467,15 @@ CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
 route violations                  0             CI run of 74a0d38
 worst setup slack, slow and fast  0.044 ns      CI run of 74a0d38
 worst hold slack, slow and fast   0.123 ns      CI run of 74a0d38
-CLK fall to TRACK, slow corner    0.99 ns       design notes 7.7
+CLK rise to TRACK, slow corner    1.22 ns       flow bench, design notes 7.7
 ================================  ============  ============================
 
-The phases leave the controller 0.99 ns after the fall of CLK at the slow
-corner. The channel decks still pass the clock and the phases through
-0.15 ns bridges, and with that delay on every controller input the
-conversion missed by 5 LSB at ss_cold (design notes, section 7.7). The
-sampling and prepare edges must come from CLK in the clock gating, which
-is not done yet.
+The phases leave the controller on the rising edge half a clock ahead of
+the falling edge that moves them, and must reach the clock gating's
+latches 0.3 ns ahead of that edge. A phase set on the falling edge
+itself, as in the first controller, took 0.99 ns from CLK at the slow
+corner and shortened prepare by as much, and the conversion missed by
+5 LSB at ss_cold (design notes, section 7.7).
 
 10. Verification
 ================

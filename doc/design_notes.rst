@@ -408,13 +408,14 @@ routing and extraction unless stated otherwise.
    the former 0.15 ns bridges, and only the comparator and DAC lines
    through the new ones, both inputs converted exactly (sign to flash 2.78
    and 2.82 ns, one transient at ss_cold). The same run at tt gives 1 LSB.
-   This is not fixed. The sampling and prepare edges must come from CLK in
-   the clock gating rather than from the controller's phases, or the sign
-   and flash must decide sooner at ss_cold. Until then the channel decks
-   pass the clock and the phases through 0.15 ns bridges with 0.1 ns
-   ramps, as the first channel did, and hold DAC_EN and DAC_UP 0.7 ns
-   longer, so that a comparator edge reaches DAC_EN at VDD/2 after 0.9 ns.
-   With that, conversion gave 1 LSB at ss_cold and at ss_hot
-   (``signoff sim``, 4171 and 3835 s of CPU). The phases' own 0.99 ns is
-   left out of every channel run and stands in ``signoff/pending``
-   (``phase_delay``).
+   The controller now sets TRACK, FLASH and SAR on the rising edge half a
+   clock ahead of the falling edge that moves them, and the clock gating
+   takes each in a latch that is open while CLK is low (``phase_latch`` in
+   ``circuits/clock_gate.sp``). Every phase edge then follows the falling
+   edge of CLK through a transmission gate and two inverters, and the
+   controller only has to deliver its phases within half a clock. The
+   routed path from CLK to TRACK is 1.22 ns at the slow corner, under the
+   1.7 ns that the SDC allows (0.3 ns ahead of the falling edge). The
+   channel decks now carry 1.25 ns on the phases and 0.9 ns on DAC_EN and
+   DAC_UP, with the clock through the 0.15 ns input bridge.
+   CONV_FIGURES

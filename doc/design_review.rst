@@ -128,10 +128,11 @@ given.
        DAC_EN and DAC_UP for the same 0.9 ns after a comparator edge.
      - The ``flow`` bench: flow_setup_slack includes these paths, and the
        bench fails when the report holds no path from CMP_READY to DAC_EN.
-       ``conversion`` at every corner. With 0.9 ns on every controller
-       input the conversion missed at ss_cold (5 LSB), from the phases'
-       delay (design notes, section 7.7), which is open in
-       ``signoff/pending`` (``phase_delay``).
+       ``conversion`` at every corner. With the phases set on the falling
+       edge, 0.99 ns late at the slow corner, the conversion missed at
+       ss_cold (5 LSB). The phases now lead by half a clock and the clock
+       gating latches them on the falling edge of CLK, and the channel
+       decks carry the routed 1.25 ns on them (design notes, section 7.7).
    * - R3
      - With capacitor weights from the schematic, a drawn S group 0.5 %
        light moves codes by 1.1 LSB on either side of zero, which the

@@ -72,9 +72,12 @@ set_false_path -from [get_ports RST_N]
 # ===========================================================================
 # Outputs
 # ===========================================================================
-# The phases move on the falling edge and are gated with CLK in the clock
-# gating, so they settle 0.5 ns ahead of the next rising edge.
-set_output_delay -clock clk 0.5 [get_ports {TRACK FLASH SAR}]
+# The phases leave on the rising edge and pass latches in the clock gating
+# that open on the falling edge.  They must be there 0.3 ns ahead of that
+# edge, so that the phase edges come from CLK, and must not reach a latch
+# before it has closed on their own rising edge.
+set_output_delay -clock clk -clock_fall -max 0.3 [get_ports {TRACK FLASH SAR}]
+set_output_delay -clock clk -min -0.1 [get_ports {TRACK FLASH SAR}] -add_delay
 
 # The digital side takes the code on the next rising edge
 set_output_delay -clock clk 2.0 [get_ports {DOUT[*] DRDY}]

@@ -34,3 +34,6 @@ foreach corner {slow fast} {
 puts "=== ready to dac slow"
 report_checks -from [get_clocks cmp_ready] -to [get_ports {DAC_EN[*]}] -scenes slow \
   -format full_clock_expanded -fields {slew cap} -digits 3
+
+puts "=== phases slow"
+report_checks -to [get_ports {TRACK FLASH SAR}] -scenes slow -digits 3

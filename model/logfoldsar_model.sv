@@ -75,6 +75,14 @@ module logfoldsar_analog (
     output logic       CMP_READY
 );
 
+    // Clock gating: the phases pass latches that are open while CLK is low
+    logic track_l, flash_l, sar_l;
+
+    initial {track_l, flash_l, sar_l} = 3'b000;
+
+    always @(CLK, TRACK, FLASH, SAR)
+        if (!CLK) {track_l, flash_l, sar_l} = {TRACK, FLASH, SAR};
+
     // Capacitor groups of one side, in the order of the array's ports
     localparam int GROUPS = 15;
     localparam int S      = 0;
@@ -349,7 +357,7 @@ module logfoldsar_analog (
     // =======================================================================
     // Sampling at the end of track
     // =======================================================================
-    always @(negedge TRACK)
+    always @(negedge track_l)
         if (loaded) begin
             real slope, tau;
             track_to_now();
@@ -383,7 +391,7 @@ module logfoldsar_analog (
         THERM = '0;
     end
 
-    always @(posedge TRACK) begin
+    always @(posedge track_l) begin
         SIGN        = 1'b0;
         THERM       = '0;
         sign_fired  = 1'b0;
@@ -392,7 +400,7 @@ module logfoldsar_analog (
     end
 
     always @(posedge CLK)
-        if (loaded && FLASH && !TRACK) begin
+        if (loaded && flash_l && !track_l) begin
             real overdrive, delay;
             overdrive   = sampled_v - 1e-3 * sign_offset_mv;
             delay       = decision_delay(sign_delay_ps, sign_regen_ps, overdrive, 0.01);
@@ -429,7 +437,7 @@ module logfoldsar_analog (
             return flash_fired[g] ? (THERM[g] ? 1 : -1) : FLOATING;
         if (g < D && DAC_EN[R + 5 - g])
             return DAC_UP[R + 5 - g] ? 1 : -1;
-        return SAR ? 0 : FLOATING;
+        return sar_l ? 0 : FLOATING;
     endfunction
 
     function real level_v(int value);
@@ -488,7 +496,7 @@ module logfoldsar_analog (
         if (sampled)
             for (int g = U1; g < R; g++) move_plate(g, plate_level(g));
 
-    always @(DAC_EN, DAC_UP, SAR)
+    always @(DAC_EN, DAC_UP, sar_l)
         if (sampled)
             for (int g = R; g <= D; g++) move_plate(g, plate_level(g));
 
@@ -528,7 +536,7 @@ module logfoldsar_analog (
     end
 
     always @(posedge CLK)
-        if (loaded && SAR) begin
+        if (loaded && sar_l) begin
             real overdrive, delay;
             overdrive  = settled_input() + 1e-6 * sar_noise_uv * gauss() - 1e-3 * sar_offset_mv;
             delay      = decision_delay(cmp_delay_ps, cmp_regen_ps, overdrive, 0.001);

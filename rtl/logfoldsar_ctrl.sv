@@ -67,35 +67,69 @@ module logfoldsar_ctrl (
     // the last comparison, two nanoseconds before the code is registered.
     // In reset every switch is open, so the bootstraps charge before the
     // first track.
+    logic       sar_phase;
     logic [6:0] sar_cycle;
     logic       decision_clear;
 
     always_ff @(negedge CLK or posedge reset)
         if (reset) begin
-            TRACK          <= 1'b0;
-            FLASH          <= 1'b0;
-            SAR            <= 1'b0;
+            sar_phase      <= 1'b0;
             sar_cycle      <= '0;
             decision_clear <= 1'b1;
         end else begin
-            if (count == 4'd1) begin
-                TRACK          <= 1'b0;
-                FLASH          <= 1'b1;
+            if (count == 4'd1)
                 decision_clear <= 1'b0;
-            end
             if (count == 4'd2) begin
-                FLASH     <= 1'b0;
-                SAR       <= ~tester;
+                sar_phase <= ~tester;
                 sar_cycle <= {6'd0, ~tester};
-            end else if (SAR) begin
+            end else if (sar_phase) begin
                 sar_cycle <= {sar_cycle[5:0], 1'b0};
             end
             if (last_clock) begin
-                TRACK          <= 1'b1;
-                SAR            <= 1'b0;
+                sar_phase      <= 1'b0;
                 decision_clear <= 1'b1;
             end
         end
+
+    // -----------------------------------------------------------------------
+    // Phase outputs, rising edge, half a clock ahead
+    // -----------------------------------------------------------------------
+    // TRACK, FLASH and SAR are set on the rising edge before the falling
+    // edge on which the phase moves, and the clock gating takes them in
+    // latches that are open while CLK is low.  The sampling, prepare and
+    // flash edges then come from CLK itself, and the controller's own delay
+    // only has to stay under half a clock.  The reset value of TRACK is the
+    // value of the first falling edge after reset, masked until the release.
+    logic [3:0] count_next;
+    logic       tester_next;
+    logic       last_next;
+    logic       track_q;
+
+    assign count_next  = last_clock ? 4'd0 : count + 4'd1;
+    assign tester_next = last_clock ? TEST : tester;
+    assign last_next   = tester_next ? (count_next == 4'(LAST_TESTER)) : (count_next == 4'(LAST_NORMAL));
+
+    always_ff @(posedge CLK or posedge reset)
+        if (reset) begin
+            track_q <= 1'b1;
+            FLASH   <= 1'b0;
+            SAR     <= 1'b0;
+        end else begin
+            if (count_next == 4'd1) begin
+                track_q <= 1'b0;
+                FLASH   <= 1'b1;
+            end
+            if (count_next == 4'd2) begin
+                FLASH <= 1'b0;
+                SAR   <= ~tester_next;
+            end
+            if (last_next) begin
+                track_q <= 1'b1;
+                SAR     <= 1'b0;
+            end
+        end
+
+    assign TRACK = track_q & ~reset;
 
     // -----------------------------------------------------------------------
     // SAR decisions, rising edge of CMP_READY
@@ -200,8 +234,8 @@ module logfoldsar_ctrl (
             sar_part   <= '0;
             code_valid <= 1'b0;
         end else begin
-            code_valid <= last_clock && SAR;
-            if (last_clock && SAR)
+            code_valid <= last_clock && sar_phase;
+            if (last_clock && sar_phase)
                 sar_part <= {bit_now[0], bit_now[1], bit_now[2], bit_now[3],
                              bit_now[4], bit_now[5], bit_now[6]};
         end

@@ -35,10 +35,10 @@ module logic_tb;
 
     always #(HALF_PS) CLK = ~CLK;
 
-    // controller outputs
-    wire       track  = dut.ctrl.TRACK;
-    wire       flash  = dut.ctrl.FLASH;
-    wire       sar    = dut.ctrl.SAR;
+    // controller outputs, the phases as the clock gating's latches give them
+    wire       track  = dut.analog.track_l;
+    wire       flash  = dut.analog.flash_l;
+    wire       sar    = dut.analog.sar_l;
     wire [5:0] dac_en = dut.ctrl.DAC_EN;
     wire [5:0] dac_up = dut.ctrl.DAC_UP;
     wire [9:0] dout   = dut.ctrl.DOUT;

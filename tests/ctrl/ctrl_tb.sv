@@ -46,16 +46,22 @@ module ctrl_tb;
         return value;
     endfunction
 
+    // clock gating: phase latches open while CLK is low
+    logic track_l = 1'b0, flash_l = 1'b0, sar_l = 1'b0;
+
+    always @(CLK, TRACK, FLASH, SAR)
+        if (!CLK) {track_l, flash_l, sar_l} = {TRACK, FLASH, SAR};
+
     // flash fires on the rising edge of the flash clock and holds until track
     always @(posedge CLK)
-        if (FLASH) begin
+        if (flash_l) begin
             SIGN = (force_sign >= 0) ? force_sign[0] : (vin_lsb > 0.0);
             for (int j = 1; j <= 7; j++)
                 THERM[j] = SIGN ? (vin_lsb > 64.0 * j - 32.0) : (vin_lsb > -(64.0 * j - 32.0));
             if (force_therm_off > 0) THERM[force_therm_off] = 1'b0;
         end
 
-    always @(posedge TRACK) begin
+    always @(posedge track_l) begin
         SIGN  = 1'b0;
         THERM = '0;
     end
@@ -67,7 +73,7 @@ module ctrl_tb;
     integer missed_bit;       // -1 none, else the decision that misses
 
     always @(posedge CLK)
-        if (!SAR) begin
+        if (!sar_l) begin
             decision = 0;
         end else if (decision == missed_bit) begin
             decision++;

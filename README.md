@@ -193,13 +193,16 @@ The analog top level (`circuits/logfoldsar_core.sp`) has the pins below.
 | LADP, LADN | in | ladder references, 0.9 V and 0 V, on their own pins |
 | IBIAS | in | 10 uA into the chip for the SAR preamplifier |
 | CLK | in | 250 MHz bench clock |
-| TRACK, FLASH, SAR | in | phases from the controller |
+| TRACK, FLASH, SAR | in | phases from the controller, half a clock ahead; latched in the clock gating while CLK is low |
 | DAC_EN[5:0], DAC_UP[5:0] | in | R and B4..B0 drivers, from the controller's bit registers |
 | SIGN, THERM[7:1] | out | held flash decisions, valid from the rising edge at 12 ns to the next track |
 | CMP_P, CMP_N, CMP_READY | out | SAR comparator: input above the DAC, below it, decided |
 
 The controller (`rtl/logfoldsar_ctrl.sv`) runs a conversion in ten clocks,
-counted from the rising edge that starts it. Track ends on the falling edge
+counted from the rising edge that starts it. It sets TRACK, FLASH and SAR
+on the rising edge half a clock ahead, and the clock gating takes them in
+latches that are open while CLK is low, so every phase moves on a falling
+edge of CLK itself. Track ends on the falling edge
 at 6 ns, the sign detector fires on the rising edge at 8 ns and fires the
 flash, and the SAR comparator fires on the rising edges at 12 to 36 ns.
 Its cycle moves on falling edges. A decision is recorded by a register
@@ -231,9 +234,9 @@ From a rising edge of CMP_READY to DAC_EN the routed controller takes
 0.83 ns at the slow corner with the drivers' load of 47 fF and a 5 %
 derate (flow bench, routed and extracted). In the channel decks a
 comparator edge reaches DAC_EN and DAC_UP 0.9 ns later, the bound that
-the flow holds. The clock and the phases pass through 0.15 ns bridges:
-the routed controller's 0.99 ns from CLK to TRACK at the slow corner is
-not in the channel runs yet (design notes, section 7.7).
+the flow holds. From a rising edge of CLK to TRACK, FLASH and SAR it
+takes 1.22 ns at the slow corner, under the 1.7 ns that the latches allow,
+and the channel decks carry 1.25 ns there (design notes, section 7.7).
 
 In tester mode (TEST high at the start of a conversion) a conversion takes
 12 clocks. The frame below leaves on TDO on the rising edges at 12 to 44 ns,
