@@ -315,8 +315,8 @@ extracted array with its drivers and the SAR comparator as load. The
 tester_threshold figure compares comparator 4's threshold in tester mode
 with the direct bench, the folding flash on its own ladder fired on the
 channel's replayed edges (design notes, section 4.2). The channel runs
-carry the routed controller's 0.9 ns from a comparator edge to DAC_EN, but
-not its 0.99 ns from CLK to the phases at the slow corner (section 9).
+carry the routed controller's 0.9 ns from a comparator edge to DAC_EN and
+its 1.25 ns from CLK to the phases at the slow corner (section 9).
 The project's rows flash_overstress and flash_top_plate are missed.
 
 The analog power includes about 250 uW in the ladder. The first
@@ -546,8 +546,6 @@ flash_overstress          At full scale a gate of an unselected flash set sees u
                           bootstrap's falling edge kicks a floating bottom plate.
 flash_top_plate           At full scale a flash top plate falls to -0.37 V at ss_cold, where the diode clamps do not
                           hold it above -0.3 V.
-phase_delay               The routed controller's 0.99 ns from CLK to its phases at the slow corner is not in the
-                          channel runs, and with it the conversion missed at ss_cold.
 flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
                           budget. Conversions are still correct because the flash is read at 12 ns.
 flash_mc_boot_rail        flash_mc feeds the flash samplers' gates from a bench source through 200 Ohm instead of the
