@@ -11,7 +11,7 @@ KLAYOUT  ?= klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds flow test signoff ci sampler crossed sar_deadline model_record plots pending clean
+.PHONY: all cosim gds flow test signoff ci sampler crossed sar_deadline sign_deadline model_record plots pending clean
 
 all: cosim gds
 
@@ -80,6 +80,10 @@ crossed: cosim gds
 # A SAR decision 50 ps either side of the fall of its clock
 sar_deadline: cosim gds
 	$(SIGNOFF) sim signoff/logfoldsar.toml sar_deadline --corner tt,ss_cold --out $(BUILD)/sar_deadline
+
+# An exactly-zero input and a sign 50 ps either side of the fall of sclk
+sign_deadline: cosim gds
+	$(SIGNOFF) sim signoff/logfoldsar.toml sign_deadline --corner ss_cold,tt --out $(BUILD)/sign_deadline
 
 # Long records of the model at tt: the model_sndr block runs give the
 # parameters, then a slow ramp, a 16384-point spectrum and SNDR sweeps of

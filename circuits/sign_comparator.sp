@@ -116,60 +116,118 @@ XMNR2   mr     sn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 * controller.  Fired from the raw outputs, which return low with sclk, the
 * flash comparators at ss_cold lost a late sign decision before they had
 * decided, and the S plates floated through the SAR phase.
-* NOR latches: held = SR(sign, hold_b), held_b = SR(sign_b, hold_b).
-* 4u series PMOS: each held net carries seven sel inverters, the S drivers
-* and about 60 fF of wiring.
+* Exclusive NOR latch: held = NOR(qp_b, hold_b, held_b) and held_b =
+* NOR(qn_b, hold_b, held), so the first side to set locks out the other.
+* 8u, 8u and 4u in series: the same pull-up as the former 4u pair, for seven
+* sel inverters, the S drivers and about 60 fF of wiring on each held net.
 XMPH0   hold_b hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
-+        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPH2   held   qp_b   hp1    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
+XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
++        as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPH2   hp2    held_b hp1    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
++        as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPH3   held   qp_b   hp2    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
 +        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNH1   held   hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNH2   held   qp_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH2   held   held_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPH3   hp2    sign   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPH4   qp_b   held   hp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
-+        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH3   qp_b   sign   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNH4   qp_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH3   held   qp_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XMPH5   hp3    hold_b VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
+XMPH4   hp3    hold_b VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
++        as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPH5   hp4    held   hp3    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
++        as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPH6   held_b qn_b   hp4    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
 +        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPH6   held_b qn_b   hp3    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
-+        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNH5   held_b hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH4   held_b hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH5   held_b held   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNH6   held_b qn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPH7   hp4    sign_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+
+* ---- set inputs ------------------------------------------------------------
+* qp_b = NOT(sign AND sclk OR held OR dflt)
+* qn_b = NOT(sign_b AND sclk OR held_b)
+* The raw outputs set the latch only while sclk is high. They return low
+* about 100 ps after its fall, and a late decision would otherwise pull on
+* the latch against the default.
+XMPQ1   qp1    sign   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPH8   qn_b   held_b hp4    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPQ2   qp1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQ3   qp2    dflt   qp1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH7   qn_b   sign_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPQ4   qp_b   held   qp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ5   qp_b   sign   qs1    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ6   qs1    sclk   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ7   qp_b   dflt   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ8   qp_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNH8   qn_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XMPQ9   qn1    sign_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPQ10  qn1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQ11  qn_b   held_b qn1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ12  qn_b   sign_b qs2    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ13  qs2    sclk   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNQ14  qn_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- deadline --------------------------------------------------------------
+* armed is set by sclk and cleared in track (hold low). dflt = NOT(arm_b OR sclk)
+* rises at the fall of sclk and stays until the next track, so an undecided sign
+* sets held (the positive sign) and a decided one has locked it out.
+XMPF1   af1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPF2   arm_b  armed  af1    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNF1   arm_b  sclk   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNF2   arm_b  armed  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPF3   af2    hold_b VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPF4   armed  arm_b  af2    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNF3   armed  hold_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNF4   armed  arm_b  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPF5   af3    sclk   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPF6   dflt   arm_b  af3    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF5   dflt   sclk   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNF6   dflt   arm_b  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * held_ready = held OR held_b
-XMPH9   hr1    held   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPR3   hr1    held   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPH10  hr_b   held_b hr1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPR4   hr_b   held_b hr1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH9   hr_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNR3   hr_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNH10  hr_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNR4   hr_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPH11  held_ready hr_b VDD  VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPR5   held_ready hr_b   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNH11  held_ready hr_b VSS  VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNR5   held_ready hr_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends sign_comparator

@@ -178,6 +178,65 @@ simulations at the corner named.
    the boosters must take their charge from elsewhere than the taps,
    before it can replace the present flash.
 
+3.12 Sign decision without a deadline
+   A held input of exactly 0 V at ss_cold left the sign detector
+   metastable, because the schematic is symmetric and a transient has no
+   noise. The StrongARM never resolved while sclk was high, the hold latch
+   was never set, no flash comparator fired and the controller registered
+   64 against 512. The two NOR latches of held and held_b were also
+   independent, so a partial or late decision could set both, and then S
+   and every U contribute nothing (about 960 against 512).
+
+   The decision is now frozen at the fall of sclk, with no new port on
+   ``sign_comparator``. The hold latch is one exclusive NOR latch (held
+   and held_b each hold the other low), so the first side to set locks
+   out the other. The raw outputs reach the latch only while sclk is high.
+   A small latch armed by sclk and cleared in track raises a default at
+   the fall of sclk, which sets held (the positive sign) unless held_b is
+   already set. The flash, the S drivers and the controller read only
+   held and held_b, as before.
+
+   The table gives sclk to held and held_b with 20 mV of input on the
+   comparator-alone deck of ``benches/sign_deadline.py`` (90 fF on each
+   held net, schematic). The former latch was run on the same deck and
+   header outside signoff.
+
+   ==========  ================  ================  ================  ================
+   Corner      held, before      held, after       held_b, before    held_b, after
+   ==========  ================  ================  ================  ================
+   tt          779.5 ps          779.3 ps          777.8 ps          770.7 ps
+   ss_cold     1382.8 ps         1378.3 ps         1380.2 ps         1364.2 ps
+   ==========  ================  ================  ================  ================
+
+   The raw outputs now carry the wider set gates and cross VDD/2 8 to
+   13 ps later than before (505.7 against 497.4 ps at tt), which the
+   shorter latch path more than takes back. The default reaches held
+   about 540 ps after the fall at ss_cold and 360 ps at tt.
+
+   The band around the sign threshold inside which the raw decision
+   misses the fall of sclk follows from the regeneration time constant
+   measured by ``sign_deadline`` (decision 2 ns after the rise of sclk).
+   At tt the extrapolated band lies far below the transient's resolution
+   and the comparator's systematic offset, so 0 V is decided there by the
+   comparator's small asymmetry.
+
+   ========  ==================  ========================
+   Corner    Time constant (ps)  Band, either side (uV)
+   ========  ==================  ========================
+   tt        58.3                9e-8
+   ss_cold   173.4               45.5
+   ========  ==================  ========================
+
+   A raw decision must cross VDD/2 about 100 to 150 ps before the fall to
+   set the latch, because the sign buffer and the set gate follow it. A
+   later one is replaced by the default. On the comparator-alone deck at
+   ss_cold, -0.12 mV (raw decision 153 ps before the fall) set held_b and
+   -0.08 mV (97 ps before) took the default, so the sign takes its default
+   within about 0.1 mV of the threshold there. The redundancy covers a
+   wrong sign up to about 112 mV. In ``sign_deadline`` every conversion
+   stayed within 1 LSB and held and held_b were never both above VDD/2
+   (run records, section 5).
+
 4. Channel benches
 ==================
 

@@ -486,3 +486,123 @@ VDD instead of VDD above the input. On a patched copy of the tree,
 constant of 664 ps rising by 730 ps at full scale, and an SNDR of
 39.35 dB (155 s of CPU). The fault moves only the sampler's parameters,
 which the block runs measure at every corner.
+
+5. Sign decision deadline (``make sign_deadline``)
+==================================================
+
+The bench first times the sign comparator alone (its own sampler,
+bootstrap and ladder taps, 90 fF on each held net, sclk high for 3 ns) at
+-1 mV and -31.6 uV, and takes the regeneration time constant from the two
+decision times. From it the bench places two negative inputs so that the
+raw decision lands about 50 ps before and 50 ps after the fall of sclk.
+An input below the smaller timed one is not extrapolated to. That input
+is kept and the high time of the flash clock cycle is moved instead,
+which happened at tt. The whole channel then converts 0 V and the early
+input in one transient, and the late input and 0 V in a second. The
+inputs are negative, so a sign left to the default (positive) is the
+wrong one. The table gives one run at each corner (``signoff sim
+signoff/logfoldsar.toml sign_deadline``, schematic with the extracted
+CDAC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Regeneration time constant (ps)
+     - 58.3
+     - 173.4
+   * - Early input (uV), flash clock high (ps)
+     - -31.6, 914
+     - -60.8, 2018
+   * - Late input (uV), flash clock high (ps)
+     - -31.6, 815
+     - -34.1, 2018
+   * - 0 V, first in its transient: code (ideal 512)
+     - 512, decided 1.0 ns before the fall
+     - 511, default 541 ps after the fall
+   * - Early input: code (ideal 511)
+     - 512, default (raw decision 70 ps before the fall)
+     - 511, default (raw decision 87 ps before the fall)
+   * - Late input: code (ideal 511)
+     - 512, default (raw decision 9 ps after the fall)
+     - 511, default (raw decision 15 ps before the fall)
+   * - 0 V after the late input: code (ideal 512)
+     - 512, held_b 0.85 ns before the fall
+     - 511, default (raw decision 87 ps after the fall)
+   * - Worst error (LSB)
+     - 1
+     - 1
+   * - held_both_high (time points)
+     - 0
+     - 0
+   * - Simulator CPU (s)
+     - 2335
+     - 2434
+
+Every conversion stays within the 2 LSB of the conversion row, and held
+and held_b are never both above VDD/2. None of the placed raw decisions
+reached the hold latch before its set inputs closed at the fall, because
+the sign buffers and the set gate take about 100 ps after the raw output
+crosses VDD/2 (design notes, section 3.12). The early inputs therefore
+took the default too, and the redundancy covered the wrong sign. At tt
+the exactly-zero input is decided by the comparator's own small asymmetry
+within 1 ns. ss_hot and ff_hot were not run.
+
+With the new hold latch, ``signoff sim signoff/logfoldsar.toml conversion
+--corner ss_cold`` (schematic with the extracted CDAC) gave the codes
+below, with the model's block runs (4646 s of simulator CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Code
+     - Ideal
+     - Error (LSB)
+     - Sign to flash (ns)
+   * - sign-4.3
+     - 507
+     - 507
+     - 0
+     - 2.737
+   * - sign+4.3
+     - 516
+     - 516
+     - 0
+     - 2.786
+   * - +T1-4.3
+     - 540
+     - 539
+     - +1
+     - 2.751
+   * - +T1+4.3
+     - 547
+     - 548
+     - -1
+     - 2.633
+   * - -T4-4.3
+     - 284
+     - 283
+     - +1
+     - 2.441
+   * - -T4+4.3
+     - 292
+     - 292
+     - 0
+     - 2.462
+   * - +T7-4.3
+     - 923
+     - 923
+     - 0
+     - 2.395
+   * - +T7+4.3
+     - 931
+     - 932
+     - -1
+     - 2.463
+
+``error_lsb`` is 1, as in the run before the change (design notes,
+section 7.7). ``analog_power_uw`` is 630, ``sign_to_flash_ns`` 2.7864 and
+``model_delta_lsb`` 1.
