@@ -17,57 +17,83 @@ XMNB3   sell_b sel_l  VSS    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
 +        as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ---- reference timing ------------------------------------------------------
-* Each bottom plate first reaches its tap through a plain TG (conn). About
-* 0.2 ns later the TG opens and an NMOS boosted VDD above the tap takes
-* over, so at the decision both plates of a pair see the same switch and
-* the same ladder impedance (tap k and tap 32 - k), and the tail kick lands
-* on both alike.
-* The delay is a weak inverter into 10 fF. Without the capacitor the prep
+* Each bottom plate first reaches its tap through a plain TG (conn). The
+* NMOS boosted VDD above the tap turns on at late, 0.15 to 0.35 ns after
+* prep, and the TG opens at later, 0.15 to 0.35 ns after that, so no plate
+* floats between the two. At the decision both plates of a pair see the same
+* switch and the same ladder impedance (tap k and tap 32 - k), and the tail
+* kick lands on both alike.
+* Each delay is a weak inverter into 10 fF. Without the capacitor the prep
 * edge kicked its output 0.65 V past the rails through the gate-drain
 * capacitance at ff_hot.
-XMPC0   slow   prep   VDD    VDD    sg13_lv_pmos w=0.3u l=0.26u ng=1
+XMPC0   slow    prep    VDD    VDD    sg13_lv_pmos w=0.3u l=0.26u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC0   slow   prep   VSS    VSS    sg13_lv_nmos w=0.3u l=0.26u ng=1
+XMNC0   slow    prep    VSS    VSS    sg13_lv_nmos w=0.3u l=0.26u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCD    slow   VSS    cap_cmim w=2.5u l=2.5u
-XMPC1   late   slow   VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
+XCD    slow    VSS     cap_cmim w=2.5u l=2.5u
+XMPC1   late    slow    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
 +        as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNC1   late   slow   VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNC1   late    slow    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPC2   late_b late   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
+XMPC2   late_b  late    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC2   late_b late   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNC2   late_b  late    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* conn = NOR(prep_b, late) comes first and conn_b follows it, so the NMOS
-* of each TG holds its bottom plate while the PMOS gate edge lands. In the
-* other order that edge drove floating bottom plates 0.2 V below ground.
-XMPB1   prep_b prep   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
+XMPC9   slow2   late    VDD    VDD    sg13_lv_pmos w=0.3u l=0.26u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC9   slow2   late    VSS    VSS    sg13_lv_nmos w=0.3u l=0.26u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD2   slow2   VSS     cap_cmim w=2.5u l=2.5u
+XMPC10  later   slow2   VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
++        as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNC10  later   slow2   VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPC11  later_b later   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB1   prep_b prep   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNC11  later_b later   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPC3   mc1    prep_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+
+* conn_b = NAND(prep, later_b) closes the PMOS of each TG first, and conn
+* follows through a slow inverter, so the plate that rises to its tap
+* starts ahead of the one that falls. With the falling plate ahead, the
+* top plates of a pair were pulled 0.35 V below ground at ss_cold.
+* The PMOS gate edge no longer lands on floating plates (it drove them
+* 0.2 V below ground once), because the input switches are still closing
+* then (local input gates below).
+XMPC3   conn_b  prep    VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPC4   conn   late   mc1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPC4   conn_b  later_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNC3   conn   prep_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC4   conn   late   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPC5   conn_b conn   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMNC3   conn_b  prep    mc1    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNC5   conn_b conn   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNC4   mc1     later_b VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.3u/0.26u: conn rises 0.12 to 0.24 ns after conn_b falls, and falls fast
+XMPC5   conn    conn_b  VDD    VDD    sg13_lv_pmos w=0.3u l=0.26u ng=1
++        as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC5   conn    conn_b  VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPC6   boost_b prep   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
+
+* boost = AND(prep, late)
+XMPC6   boost_b prep    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPC7   boost_b late   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
+XMPC7   boost_b late    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC6   boost_b prep   mc2    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNC6   boost_b prep    mc2    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC7   mc2    late   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNC7   mc2     late    VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPC8   boost  boost_b VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
+XMPC8   boost   boost_b VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC8   boost  boost_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNC8   boost   boost_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The booster pull-downs take release, one gate after boost, so at turn-off
+* steer is back at VDD before the low plate is pulled to ground. Driven
+* from boost_b, they pulled steer down with the low plate while bt was
+* still boosted, 0.18 V beyond VDD at ss_cold.
+XMPC12  release boost   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC12  release boost   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * The boosted NMOS of rln shares gate_hi with rhp, and rlp shares gate_lo
@@ -76,54 +102,78 @@ XMNC8   boost  boost_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---- boost of rhp onto gate_hi ---------------------------------------------
 * 12u square, about 220 fF
 XCBHI  bt_hi  bb_hi  cap_cmim w=12u l=12u
-XMBHI1  bb_hi  boost_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBHI1  bb_hi  release VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * charges to VDD while off; well on the boosted plate. 3u holds the
 * plate while the gate charges, before the low plate reaches the tap.
 XMBHI2  bt_hi  gate_hi VDD    bt_hi  sg13_lv_pmos w=3u l=0.13u ng=1
 +        as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* about 20 fF: without it both plates float and dip together below ground
-XCLHI  bb_hi  VSS    cap_cmim w=3.6u l=3.6u
+* about 38 fF: without it both plates float and dip together below ground
+* while the gate charges. 20 fF still let the low plate dip far enough for
+* 0.13 V beyond VDD on the steer devices at ss_cold.
+XCLHI  bb_hi  VSS    cap_cmim w=5u l=5u
 XMBHI3  gate_hi steer_hi bt_hi  bt_hi  sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBHI4  steer_hi boost  bb_hi  VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBHI5  steer_hi boost  VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
+* 1u: twice XMBHI4A, so steer still rises at turn-off
+XMBHI5  steer_hi boost  VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XMBHI4A holds steer at the low plate while the gate is boosted. XMBHI4
+* alone, its gate at VDD, left steer 0.14 V below the low plate at ss_cold
+* and put more than VDD across XMBHI3.
+XMBHI4A steer_hi gate_hi bb_hi  VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBHI6  bb_hi  gate_hi rhp    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate at VDD keeps the boosted rail off the drain below
 XMBHI7  gate_hi VDD    mid_hi VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBHI8  mid_hi boost_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMBHI8  mid_hi release VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- boost of rhn onto gate_lo ---------------------------------------------
 XCBLO  bt_lo  bb_lo  cap_cmim w=12u l=12u
-XMBLO1  bb_lo  boost_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBLO1  bb_lo  release VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBLO2  bt_lo  gate_lo VDD    bt_lo  sg13_lv_pmos w=3u l=0.13u ng=1
 +        as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCLLO  bb_lo  VSS    cap_cmim w=3.6u l=3.6u
+XCLLO  bb_lo  VSS    cap_cmim w=5u l=5u
 XMBLO3  gate_lo steer_lo bt_lo  bt_lo  sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBLO4  steer_lo boost  bb_lo  VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBLO5  steer_lo boost  VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMBLO5  steer_lo boost  VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBLO4A steer_lo gate_lo bb_lo  VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBLO6  bb_lo  gate_lo rhn    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBLO7  gate_lo VDD    mid_lo VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBLO8  mid_lo boost_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMBLO8  mid_lo release VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- local input gates -----------------------------------------------------
+* The input NMOS of the samplers take the bootstrap rail through about
+* 5 kOhm into 20 fF, so their gates fall 0.13 to 0.2 ns behind the rail.
+* The sampling instant is the opening of the top switches and does not
+* move. The slow edge keeps each bottom plate driven until its TG closes.
+* A plate left floating there was kicked 0.14 V below ground by the
+* falling rail (full-scale input). At the start of track the slow rising
+* edge also keeps the bottom plate step slow enough for the 0.5u top
+* switch, which let the top plate fall to -0.19 V.
+XRGP   boot_p gp     VSS    rppd w=0.5u l=10u b=0
+XCGP   gp     VSS    cap_cmim w=3.6u l=3.6u
+XRGN   boot_n gn     VSS    rppd w=0.5u l=10u b=0
+XCGN   gn     VSS    cap_cmim w=3.6u l=3.6u
 
 * ---- positive set samplers -------------------------------------------------
 * A tap in 0.42..0.66 V leaves a plain TG nearly off at ss_cold. A bottom
 * plate held that weakly lets the firing tail kick its top plate alone,
 * which reversed decisions 50 mV from the threshold.
 * 1.8u: Ron x C about 30 ps at ss_cold, as the CDAC
-XMNIHP  bhp    boot_p vinp   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
+XMNIHP  bhp    gp     vinp   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
 +        as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMPIHP  bhp    trk_b  vinp   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
 +        as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -138,7 +188,7 @@ XMNBHP  bhp    gate_hi rhp    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 XCHP   thp    bhp    cap_cmim w=5.6u l=5.6u
 XMNTHP  thp    trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNIHN  bhn    boot_n vinn   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
+XMNIHN  bhn    gn     vinn   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
 +        as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMPIHN  bhn    trk_b  vinn   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
 +        as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -154,14 +204,16 @@ XMNTHN  thn    trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Antiparallel diode clamp across the two top plates. It is off within the
 * 56 mV correction range. A set far from its threshold would otherwise
 * drive one top plate to about -0.6 V, forward biasing the top switch.
-* 1u: keeps pace with a full-scale bottom plate step at ff_hot
-XMNDH1  thp    thp    thn    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNDH2  thn    thn    thp    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u: at 1u the two top plates parted by 0.7 V while the bottom plates
+* stepped to their taps at full scale, and the lower one fell to -0.31 V
+* at ss_cold.
+XMNDH1  thp    thp    thn    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNDH2  thn    thn    thp    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- negative set samplers -------------------------------------------------
-XMNILP  blp    boot_p vinp   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
+XMNILP  blp    gp     vinp   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
 +        as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMPILP  blp    trk_b  vinp   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
 +        as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -174,7 +226,7 @@ XMNBLP  blp    gate_lo rlp    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 XCLP   tlp    blp    cap_cmim w=5.6u l=5.6u
 XMNTLP  tlp    trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNILN  bln    boot_n vinn   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
+XMNILN  bln    gn     vinn   VSS    sg13_lv_nmos w=1.8u l=0.13u ng=1
 +        as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMPILN  bln    trk_b  vinn   VDD    sg13_lv_pmos w=0.9u l=0.13u ng=1
 +        as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -187,10 +239,10 @@ XMNBLN  bln    gate_hi rln    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 XCLN   tln    bln    cap_cmim w=5.6u l=5.6u
 XMNTLN  tln    trk_e  vtop   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNDL1  tlp    tlp    tln    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNDL2  tln    tln    tlp    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNDL1  tlp    tlp    tln    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNDL2  tln    tln    tlp    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- latches ---------------------------------------------------------------
 * One StrongARM a set, sharing the hold latch. With both pairs on one latch
@@ -254,21 +306,23 @@ XMNSL4  oln    sell_b VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- hold latch ------------------------------------------------------------
 * Weak NMOS raises the inverter threshold, so the losing latch node never
-* sets its side before it falls back.
-XMPQHP  ihp    ohp    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
-+        as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sets its side before it falls back. 1.2u PMOS: the rising output NAND
+* kicks a high ihp..iln above VDD through its gate-drain capacitance, by
+* 0.12 V at ff_hot with 0.6u.
+XMPQHP  ihp    ohp    VDD    VDD    sg13_lv_pmos w=1.2u l=0.13u ng=1
++        as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNQHP  ihp    ohp    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPQHN  ihn    ohn    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
-+        as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPQHN  ihn    ohn    VDD    VDD    sg13_lv_pmos w=1.2u l=0.13u ng=1
++        as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNQHN  ihn    ohn    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPQLP  ilp    olp    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
-+        as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPQLP  ilp    olp    VDD    VDD    sg13_lv_pmos w=1.2u l=0.13u ng=1
++        as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNQLP  ilp    olp    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPQLN  iln    oln    VDD    VDD    sg13_lv_pmos w=0.6u l=0.13u ng=1
-+        as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPQLN  iln    oln    VDD    VDD    sg13_lv_pmos w=1.2u l=0.13u ng=1
++        as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNQLN  iln    oln    VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u ng=1
 +        as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * out = NAND(ihp, ilp, yp) and yp = NAND(out, hold) hold the decision after
@@ -287,10 +341,11 @@ XMNOP2  mp1    ilp    mp2    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
 +        as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNOP3  mp2    yp     VSS    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
 +        as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPYP1  yp     out    VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPYP2  yp     hold   VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1u pull-ups: ready rising kicks yp and yn above VDD, as for ihp..iln
+XMPYP1  yp     out    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPYP2  yp     hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNYP1  yp     out    mp3    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNYP2  mp3    hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -307,10 +362,10 @@ XMNON2  mn1    iln    mn2    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
 +        as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNON3  mn2    yn     VSS    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
 +        as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPYN1  yn     out_b  VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPYN2  yn     hold   VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1
-+        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPYN1  yn     out_b  VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPYN2  yn     hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNYN1  yn     out_b  mn3    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNYN2  mn3    hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1

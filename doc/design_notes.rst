@@ -178,6 +178,76 @@ simulations at the corner named.
    the boosters must take their charge from elsewhere than the taps,
    before it can replace the present flash.
 
+3.12 Input to reference handover at full scale (third attempt, taken)
+   At full scale ``flash_stress`` showed three sources of gate voltage
+   beyond VDD rather than one, and a fourth mechanism set the lowest top
+   plate. At the start of track a bottom plate stepped about 0.8 V from
+   its tap to the input in about 60 ps, and the 0.5u top switch let its
+   top plate fall to -0.19 V while ``trk_e`` was high, which was the
+   largest figure at tt. When the bootstrap rail fell after sampling,
+   each floating bottom plate sampled at 0 V was kicked about 0.14 V
+   below ground with VDD on the gate of its reference PMOS. At the end
+   of prepare the booster pull-downs, driven from ``boost_b``, pulled
+   ``steer`` down with the low plate while the boost capacitor was still
+   charged (0.18 V beyond VDD at ss_cold). The lowest top plate came
+   later, when the falling bottom plate of a pair reached its tap ahead
+   of the rising one. The plain TG was only a runt pulse at ss_cold, and
+   the boosted NMOS pulls a low tap much faster than a high one.
+
+   The following changes were made to the comparator:
+
+   * The input NMOS of the samplers take the bootstrap rail through
+     about 5 kOhm of rppd into 20 fF, so their gates fall 0.13 to 0.2 ns
+     behind the rail. The sampling instant stays the opening of the top
+     switches. A plate sampled at 0 V is now still driven when its TG
+     closes, and the bottom-plate step at the start of track is slower.
+   * The TG closes at ``prep`` and opens at ``later``, a second weak
+     delay after ``late``, so it overlaps the rise of the boosted NMOS.
+     Its PMOS closes first (``conn_b`` = NAND(``prep``, ``later_b``))
+     and its NMOS 0.12 to 0.24 ns later through a slow inverter, so the
+     rising plate of a pair starts ahead of the falling one.
+   * The booster pull-downs take ``release``, one gate after ``boost``.
+     An NMOS gated by the boosted gate holds ``steer`` at the low plate,
+     and the low-plate capacitor is 38 fF instead of 20 fF.
+   * The top-plate clamp devices are 2u instead of 1u, and the pull-ups
+     of the hold latch inverters and of ``yp`` and ``yn`` are twice as
+     wide.
+
+   The table below gives both rows before and after the change
+   (``flash_stress``, schematic, ``signoff sim`` at each corner).
+
+   =========  ====================  ====================  =================  =================
+   Corner     Overstress before     Overstress after      Top plate before   Top plate after
+   =========  ====================  ====================  =================  =================
+   tt         0.193 V               0.092 V               -0.334 V           -0.230 V
+   ss_cold    0.178 V               0.101 V               -0.366 V           -0.279 V
+   ss_hot     0.188 V               0.084 V               -0.333 V           -0.224 V
+   ff_hot     0.160 V               0.091 V               -0.273 V           -0.177 V
+   =========  ====================  ====================  =================  =================
+
+   Comparator 4's direct threshold was taken from ``flash_direct`` on one
+   set of fixed phase edges (``trk_e`` from 0 to 6 ns, the sign clock
+   from 8 to 10 ns, the read at 12 ns) with 0.12 mV steps. It moved by
+   one step of the search, as the table below shows.
+
+   =========  ==========  ==========
+   Corner     Before      After
+   =========  ==========  ==========
+   tt         394.75 mV   394.63 mV
+   ss_cold    393.93 mV   394.04 mV
+   =========  ==========  ==========
+
+   The change was taken because it improves both rows at every corner
+   and meets ``flash_top_plate`` at the four corners.
+   ``flash_overstress`` is still missed. Its floor is set by the bench
+   itself, because the inverter pairs that drive ``trk_e``, ``trk_b``,
+   ``prep``, ``hold`` and the select lines overshoot VDD by 0.05 V
+   (ff_hot) to 0.09 V (ss_cold) on their own edges, and those nets are
+   gates of the comparator. Above that floor, the hold latch, the output
+   NAND, the booster's ``steer`` devices and the reference PMOS each add
+   up to about 0.04 V. The bootstrap rails also carry seven comparators'
+   20 fF through 5 kOhm each, which lowers the boost slightly.
+
 4. Channel benches
 ==================
 
