@@ -225,6 +225,10 @@ simulations at the corner named.
    ff_hot     0.160 V               0.091 V               -0.273 V           -0.177 V
    =========  ====================  ====================  =================  =================
 
+   At the six crossed corners of ``make crossed`` (``flash_stress`` only)
+   the overstress came to 0.082 to 0.103 V and the lowest top plate to
+   -0.172 to -0.267 V.
+
    Comparator 4's direct threshold was taken from ``flash_direct`` on one
    set of fixed phase edges (``trk_e`` from 0 to 6 ns, the sign clock
    from 8 to 10 ns, the read at 12 ns) with 0.12 mV steps. It moved by
@@ -238,15 +242,20 @@ simulations at the corner named.
    =========  ==========  ==========
 
    The change was taken because it improves both rows at every corner
-   and meets ``flash_top_plate`` at the four corners.
-   ``flash_overstress`` is still missed. Its floor is set by the bench
+   and meets ``flash_top_plate`` at the four corners and the six crossed
+   corners. ``flash_overstress`` is still missed. Its floor is set by the bench
    itself, because the inverter pairs that drive ``trk_e``, ``trk_b``,
    ``prep``, ``hold`` and the select lines overshoot VDD by 0.05 V
    (ff_hot) to 0.09 V (ss_cold) on their own edges, and those nets are
    gates of the comparator. Above that floor, the hold latch, the output
    NAND, the booster's ``steer`` devices and the reference PMOS each add
-   up to about 0.04 V. The bootstrap rails also carry seven comparators'
-   20 fF through 5 kOhm each, which lowers the boost slightly.
+   up to about 0.04 V.
+
+   The bootstrap rails now also carry seven comparators' 20 fF through
+   5 kOhm each. With two comparators on the rail in ``flash_stress`` the
+   boost fell by about 19 mV at tt. The conversion at tt
+   (``signoff sim``, schematic) still gave codes within 1 LSB of ideal at
+   all eight inputs, at 755 uW.
 
 4. Channel benches
 ==================
