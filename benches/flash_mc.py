@@ -23,10 +23,13 @@ SAR_SPAN_MV = 30.0
 FLASH_RANGE_MV = 56.25
 SIGN_RANGE_MV = 112.5
 VTOP = 0.225
-TRACK_NS = 1.5
+TRACK_NS = 6.0
 
-# Trapezoidal at reltol 1e-3 halves the run time and gave the same
-# decisions as gear at 1e-4 on every comparator.
+# The samplers' gate rails come from the bootstrap block, with the
+# channel's 6 ns of track. Only the integration is shortened: trapezoidal
+# at reltol 1e-3 put every threshold within 0.27 mV (one step) of gear at
+# 1e-4 (ss_cold, no mismatch), at 42 % of the CPU. A bench source for the
+# rails with 1.5 ns of track moved them by up to 8.5 mV.
 OPTIONS = "reltol=1e-3"
 SAR_CIRCUIT = Path(__file__).resolve().parent.parent / "circuits" / "sar_comparator.sp"
 
@@ -69,7 +72,7 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
     control = []
 
     body += alone.input_lines("s", [0.45 + trial["sign"] / 2] * 2,
-                              [0.45 - trial["sign"] / 2] * 2, "model", TRACK_NS)
+                              [0.45 - trial["sign"] / 2] * 2, "block", TRACK_NS)
     body += [
         "XSIGN inp_s inn_s bootp_s bootn_s trk_b trk_e prep t16 t8 sclk prep",
         "+ sign_s signb_s ready_s held_s heldb_s heldr_s vdd 0 sign_comparator",
@@ -84,7 +87,7 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
         tag = f"f{j}"
         volts = [trial[f"c{j}_pos"], trial[f"c{j}_neg"]]
         body += alone.input_lines(tag, [0.45 + v / 2 for v in volts],
-                                  [0.45 - v / 2 for v in volts], "model", TRACK_NS)
+                                  [0.45 - v / 2 for v in volts], "block", TRACK_NS)
         body += alone.flash_instance(tag, j)
         control += alone.decision_lines(tag, 2, track_ns=TRACK_NS)
 
