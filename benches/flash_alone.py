@@ -117,13 +117,9 @@ def reference_lines():
     ]
 
 
-def input_lines(tag, volts_p, volts_n, boot="model", track_ns=TRACK_NS):
-    """Held differential input of one comparator, one value a conversion.
-
-    With boot = "model" the bootstrapped gate rails are a bench source
-    (VIN + VDD while trk is high) to keep mismatch runs small, otherwise
-    the channel's own bootstrap block makes them.
-    """
+def input_lines(tag, volts_p, volts_n, track_ns=TRACK_NS):
+    """Held differential input of one comparator, one value a conversion,
+    with the channel's bootstrap block on each side."""
     lines = []
     for side, volts in (("p", volts_p), ("n", volts_n)):
         points = [(0.0, volts[0])]
@@ -134,12 +130,7 @@ def input_lines(tag, volts_p, volts_n, boot="model", track_ns=TRACK_NS):
         wave = " ".join(f"{t:.3f}n {v:.7f}" for t, v in points)
         lines.append(f"Vin{side}_{tag} in{side}_{tag}_src 0 PWL({wave})")
         lines.append(f"Rin{side}_{tag} in{side}_{tag}_src in{side}_{tag} 50")
-        if boot == "model":
-            lines.append(f"Bboot{side}_{tag} boot{side}_{tag}_src 0 "
-                         f"V = V(trk) / {{vdd}} * (V(in{side}_{tag}_src) + {{vdd}})")
-            lines.append(f"Rboot{side}_{tag} boot{side}_{tag}_src boot{side}_{tag} 200")
-        else:
-            lines.append(f"XBOOT{side}_{tag} in{side}_{tag} boot{side}_{tag} trk vdd 0 bootstrap")
+        lines.append(f"XBOOT{side}_{tag} in{side}_{tag} boot{side}_{tag} trk vdd 0 bootstrap")
     return lines
 
 
@@ -241,7 +232,7 @@ def header_vdd(header):
 
 
 def threshold_mv(header, netlist, workdir, vdd=None, j=4, span_mv=60.0,
-                 steps=10, boot="block", timeout_s=3600):
+                 steps=10, timeout_s=3600):
     """Positive threshold (mV) of flash comparator j on its own."""
     if vdd is None:
         vdd = header_vdd(header)
@@ -252,7 +243,7 @@ def threshold_mv(header, netlist, workdir, vdd=None, j=4, span_mv=60.0,
         volts = trial_mv[0] / 1000.0
         body = (reference_lines()
                 + control_lines(1, ["sel_h"])
-                + input_lines("a", [0.45 + volts / 2], [0.45 - volts / 2], boot)
+                + input_lines("a", [0.45 + volts / 2], [0.45 - volts / 2])
                 + flash_instance("a", j))
         control = decision_lines("a", 1)
         stop = sample_ns(0, TRACK_NS) + READ_NS + 0.2
@@ -268,13 +259,12 @@ def threshold_mv(header, netlist, workdir, vdd=None, j=4, span_mv=60.0,
     return float(found[0])
 
 
-def decision_ns(header, netlist, workdir, input_mv, j=4, boot="block",
-                timeout_s=3600):
+def decision_ns(header, netlist, workdir, input_mv, j=4, timeout_s=3600):
     """Delay (ns) from sel_h to the first output edge, both at VDD / 2."""
     volts = input_mv / 1000.0
     body = (reference_lines()
             + control_lines(1, ["sel_h"])
-            + input_lines("a", [0.45 + volts / 2], [0.45 - volts / 2], boot)
+            + input_lines("a", [0.45 + volts / 2], [0.45 - volts / 2])
             + flash_instance("a", j))
     control = [
         "let vmid = 0.5 * vecmax(v(vdd))",

@@ -72,7 +72,7 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
     control = []
 
     body += alone.input_lines("s", [0.45 + trial["sign"] / 2] * 2,
-                              [0.45 - trial["sign"] / 2] * 2, "block", TRACK_NS)
+                              [0.45 - trial["sign"] / 2] * 2, TRACK_NS)
     body += [
         "XSIGN inp_s inn_s bootp_s bootn_s trk_b trk_e prep t16 t8 sclk prep",
         "+ sign_s signb_s ready_s held_s heldb_s heldr_s vdd 0 sign_comparator",
@@ -87,7 +87,7 @@ def run_deck(header, netlist, trials_mv, names, with_sar):
         tag = f"f{j}"
         volts = [trial[f"c{j}_pos"], trial[f"c{j}_neg"]]
         body += alone.input_lines(tag, [0.45 + v / 2 for v in volts],
-                                  [0.45 - v / 2 for v in volts], "block", TRACK_NS)
+                                  [0.45 - v / 2 for v in volts], TRACK_NS)
         body += alone.flash_instance(tag, j)
         control += alone.decision_lines(tag, 2, track_ns=TRACK_NS)
 

@@ -329,7 +329,7 @@ def flash_thresholds(context, taps):
         volts = [value / 1e3 for value in trial_mv]
         body = flash_alone.reference_lines() + flash_alone.control_lines(1, ["sel_h"])
         for tag, vin in zip(("s", "h"), volts):
-            body += flash_alone.input_lines(tag, [0.45 + vin / 2], [0.45 - vin / 2], "block")
+            body += flash_alone.input_lines(tag, [0.45 + vin / 2], [0.45 - vin / 2])
         body += [
             "XS inp_s inn_s bootp_s bootn_s trk_b trk_e prep t16 t8",
             "+ sclk hold sign_s signb_s ready_s out_s outb_s held_ready_s vdd 0 sign_comparator",

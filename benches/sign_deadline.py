@@ -40,7 +40,7 @@ def alone_delays(context, volts, tag):
     """sclk rise to the raw decision and to the held one (s)."""
     body = (alone.reference_lines()
             + alone.control_lines(1, ["sel_h"])
-            + alone.input_lines("s", [0.45 + volts / 2], [0.45 - volts / 2], "block")
+            + alone.input_lines("s", [0.45 + volts / 2], [0.45 - volts / 2])
             + ["XSIGN inp_s inn_s bootp_s bootn_s trk_b trk_e prep t16 t8 sclk prep",
                "+ raw_s rawb_s ready_s held_s heldb_s heldr_s vdd 0 sign_comparator",
                "* seven sel inverters and 40 fF of wiring on each held net",

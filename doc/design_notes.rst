@@ -384,6 +384,32 @@ simulations at the corner named.
    operating point. The bench averages all eight conversions, six of
    which follow another conversion as in operation.
 
+4.4 Shortcuts of the mismatch bench
+   ``flash_mc`` fed the flash samplers' gate rails from a bench source
+   (the input plus VDD through 200 Ohm) with 1.5 ns of track, integrated
+   trapezoidally at reltol 1e-3. One sample without mismatch at ss_cold
+   (the sign and flash comparators before sections 3.12 and 3.13) was run
+   four ways, each with the bench's 9-step search of every threshold (0.27
+   mV steps). The table gives the largest threshold difference against the
+   bootstrap block with the channel's 6 ns of track and gear at reltol
+   1e-4, whose thresholds all lay within 0.68 mV of nominal.
+
+   ========================================  ===================  ==========
+   Rails, track, integration                 Largest difference   CPU (s)
+   ========================================  ===================  ==========
+   block, 6 ns, gear, reltol 1e-4            reference            1135
+   bench source, 1.5 ns, trapezoidal, 1e-3   +8.48 mV (c7_pos)    370
+   block, 1.5 ns, trapezoidal, 1e-3          -43.2 mV (c3_neg)    485
+   block, 6 ns, trapezoidal, 1e-3            -0.27 mV (c3_pos)    474
+   ========================================  ===================  ==========
+
+   The short track did not let the bootstraps and the bottom plates
+   settle, so the bench's own systematic errors of up to 8.5 mV were
+   counted in ``flash_in_range``. The bench now takes its rails from the
+   bootstrap block with 6 ns of track and keeps the trapezoidal
+   integration, which stays within one step of the reference.
+   V2_MERGED
+
 5. Simulator traps
 ==================
 

@@ -194,12 +194,18 @@ given.
      - Every decision is frozen at one edge and takes a default there.
        The SAR bits have it: at the fall of its clock an undecided bit is
        taken as 0, DAC_EN drives its capacitor down and the code counts
-       it the same. The sign and flash deadlines with exclusive latches
+       it the same. The sign has it too: held and held_b are one
+       exclusive latch, the raw decision sets it only while sclk is high,
+       and at the fall of sclk an undecided sign is set positive (design
+       notes, section 3.12). The flash deadlines with exclusive latches
        were simulated (3.11) and not taken.
      - ``tests/test_ctrl.py`` (ready that never rises, ready after the
        fall); ``logic_bench`` (no ready for R, B4, B2, B0 and L around the
-       model); ``benches/sar_deadline.py`` at tt and ss_cold (1 LSB, no
-       row, outside CI). The sign and flash part is open in
+       model); ``make sar_deadline`` at tt and ss_cold (1 LSB, no row,
+       outside CI); ``make sign_deadline`` at tt and ss_cold (exactly
+       0 V converts to 512 and 511, inputs timed either side of the
+       deadline within 1 LSB, held and held_b never both high; no row,
+       outside CI, run records section 5). The flash part is open in
        ``signoff/pending`` (``decision_deadlines``).
    * - V5
      - A channel conversion of 55 ns cost about 600 CPU seconds, and the
