@@ -582,4 +582,7 @@ routing and extraction unless stated otherwise.
    1.7 ns that the SDC allows (0.3 ns ahead of the falling edge). The
    channel decks now carry 1.25 ns on the phases and 0.9 ns on DAC_EN and
    DAC_UP, with the clock through the 0.15 ns input bridge.
-   CONV_FIGURES
+   With that, every held input converted within 1 LSB at ss_cold (sign
+   to flash 2.91 ns, 4085 s of CPU) and at tt (1.59 ns, 4359 s), in
+   ``signoff sim`` runs of the conversion bench with the extracted CDAC,
+   before the changes of sections 3.12 and 3.13.

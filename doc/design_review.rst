@@ -165,24 +165,30 @@ given.
      - ``flash_mc`` feeds the samplers' gate rails from a behavioural
        source, and runs trapezoidal at reltol 1e-3 with a 1.5 ns track.
      - costs margin
-     - The bench must use the bootstrap block and keep a shortcut only
-       where a run shows the same thresholds within 0.5 mV. On the
-       bootstrap block at the channel's integration one sample cost about
-       20 CPU minutes (3.11), against 2 CPU minutes a sample in the 60
-       CPU-minute budget.
-     - ``flash_mc`` at ss_cold. Open in ``signoff/pending``
+     - The bench takes the rails from the bootstrap block with the
+       channel's 6 ns of track. Its trapezoidal integration at reltol
+       1e-3 stayed within 0.27 mV of gear at 1e-4 on every threshold,
+       while the bench source with 1.5 ns of track had moved them by up
+       to 8.5 mV (design notes, section 4.4). A sample costs about 8 CPU
+       minutes, against 2 in the 60 CPU-minute budget.
+     - ``flash_mc`` at ss_cold. The comparators still fire on the bench's
+       own edges, so the channel's tap settling is not in
+       ``flash_in_range``; open in ``signoff/pending``
        (``flash_mc_boot_rail``).
    * - V3
      - At full scale the bootstrap's falling edge kicks a floating bottom
        plate of an unselected set: 0.19 V beyond VDD (tt) and a top
        plate at -0.37 V (ss_cold).
      - overstress in normal use
-     - The reference TG must close at the sampling instant, while the
-       input switches are still on. With the redrawn flash (3.11) the top
-       plate row was met and 0.09 to 0.13 V of overstress was left; not
-       taken.
-     - ``flash_stress`` at every corner and at the crossed corners. Open
-       in ``signoff/pending``.
+     - The input NMOS gates follow the bootstrap rail through an RC, so
+       no bottom plate floats while the rail falls, the reference TG
+       overlaps the boosted switch, and the booster releases one gate
+       later (design notes, section 3.13). The top plate row is met
+       (-0.28 V at ss_cold); 0.08 to 0.10 V of overstress is left, of
+       which the bench's drivers put 0.05 to 0.09 V on the control gates.
+     - ``flash_stress`` at every corner and at the crossed corners.
+       ``flash_overstress`` stays open in ``signoff/pending`` after three
+       recorded attempts.
    * - V4
      - A decision without a deadline breaks the conversion: an input of
        exactly 0 V at ss_cold leaves the sign metastable (code 64 against
