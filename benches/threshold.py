@@ -56,18 +56,21 @@ def main():
 
     step = [1]
 
-    def decide(vin_mv):
-        decision, _ = tester_decision(context, vin_mv, step[0])
-        step[0] += 1
-        return decision
+    def decide_batch(values_mv):
+        first = step[0]
+        step[0] += len(values_mv)
+        jobs = [(index, lambda index=index, vin_mv=vin_mv: tester_decision(context, vin_mv, first + index)[0])
+                for index, vin_mv in enumerate(values_mv)]
+        done = channel.run_parallel(jobs)
+        return [done[index] for index in range(len(values_mv))]
 
-    # THERM[4] is 0 below the threshold.  The bracket ends are simulated
-    # only when the search reaches one, and then a wrong end raises, which
-    # fails the row.
-    thresholds, _, _ = bisect.bisect_all(
-        lambda values: [decide(float(value)) for value in values],
-        [direct_mv - BRACKET_MV], [direct_mv + BRACKET_MV], STEPS, expect=(False, True))
-    tester_mv = float(thresholds[0])
+    # THERM[4] is 0 below the threshold.  Two steps of the search are
+    # simulated side by side, the middle and both quarter points, which
+    # leaves the decisions and the result as a serial search has them.
+    # The bracket ends are simulated only when the search reaches one,
+    # and then a wrong end raises, which fails the row.
+    tester_mv, _ = bisect.bisect_ahead(decide_batch, direct_mv - BRACKET_MV, direct_mv + BRACKET_MV,
+                                       STEPS, expect=(False, True))
 
     print(f"tester_threshold_mv = {tester_mv:.4f}")
     print(f"delta_mv = {abs(tester_mv - direct_mv):.4f}")

@@ -84,3 +84,47 @@ def _decisions(decide, values):
         raise ValueError(f"decide returned {result.size} decisions "
                          f"for {values.size} values")
     return result
+
+
+def bisect_ahead(decide_batch, low, high, steps, expect):
+    """Bisect one threshold two steps at a time.
+
+    decide_batch takes a list of trial values and returns one boolean a
+    value, so that a caller can simulate them side by side.  Each batch
+    holds the middle of the bracket and both quarter points, of which the
+    next step needs one.  The decisions taken are those of bisect_all with
+    the same arguments, so are the threshold and the final bracket ends.
+    """
+    first_low, first_high = float(low), float(high)
+    width = first_high - first_low
+    tolerance = 1e-9 * abs(width)
+    known = []
+    step = [0]
+
+    def cached(value):
+        for trial, decision in known:
+            if abs(trial - value) <= tolerance:
+                return decision
+        return None
+
+    def decide(values):
+        value = float(values[0])
+        inside = min(first_low, first_high) < value < max(first_low, first_high)
+        decision = cached(value)
+        if decision is None:
+            trials = [value]
+            if inside and step[0] + 1 < steps:
+                quarter = 0.25 * width / 2.0 ** step[0]
+                trials += [value - quarter, value + quarter]
+            found = list(decide_batch(trials))
+            if len(found) != len(trials):
+                raise ValueError(f"decide_batch returned {len(found)} decisions "
+                                 f"for {len(trials)} values")
+            known.extend(zip(trials, (bool(x) for x in found)))
+            decision = bool(found[0])
+        if inside:
+            step[0] += 1
+        return [decision]
+
+    threshold, lows, highs = bisect_all(decide, [first_low], [first_high], steps, expect=expect)
+    return float(threshold[0]), (float(lows[0]), float(highs[0]))

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.bisect import BracketError, bisect, bisect_all
+from measure.bisect import BracketError, bisect, bisect_ahead, bisect_all
 
 
 def test_rising_decision_found_within_resolution():
@@ -103,3 +103,55 @@ def test_known_end_decisions_still_catch_a_bad_bracket():
     with pytest.raises(BracketError, match="index 0"):
         bisect_all(lambda v: v > np.array([-0.5, 0.5]), [0, 0], [1, 1], 8,
                    expect=(False, True))
+
+
+# ----------------------------------------------------------------------
+# Two steps a batch
+# ----------------------------------------------------------------------
+
+def serial_and_ahead(decide, low, high, steps, expect):
+    batches = []
+
+    def batch(values):
+        batches.append(list(values))
+        return [decide(value) for value in values]
+
+    serial = bisect_all(lambda values: [decide(float(values[0]))], [low], [high], steps,
+                        expect=expect)
+    ahead = bisect_ahead(batch, low, high, steps, expect)
+    return (float(serial[0][0]), (float(serial[1][0]), float(serial[2][0]))), ahead, batches
+
+
+@pytest.mark.parametrize("threshold", [-5.93, -0.01, 0.0, 2.2, 5.99])
+def test_ahead_equals_serial_rising(threshold):
+    serial, ahead, batches = serial_and_ahead(lambda x: x > threshold, -6.0, 6.0, 6, (False, True))
+    assert ahead == serial
+    assert abs(ahead[0] - threshold) <= 12.0 / 2 ** 7 + 1e-12
+
+
+def test_ahead_equals_serial_falling_and_reversed_bracket():
+    serial, ahead, _ = serial_and_ahead(lambda x: x < 1.37, 6.0, -6.0, 6, (False, True))
+    assert ahead == serial
+    assert ahead[0] == pytest.approx(1.37, abs=12.0 / 2 ** 7)
+
+
+def test_ahead_takes_three_values_a_batch_and_half_the_batches():
+    _, _, batches = serial_and_ahead(lambda x: x > 0.4, -6.0, 6.0, 6, (False, True))
+    assert [len(batch) for batch in batches] == [3, 3, 3]
+    assert batches[0] == [0.0, -3.0, 3.0]
+
+
+def test_ahead_odd_step_count_ends_with_a_single_value():
+    serial, ahead, batches = serial_and_ahead(lambda x: x > 0.4, -6.0, 6.0, 5, (False, True))
+    assert ahead == serial
+    assert [len(batch) for batch in batches] == [3, 3, 1]
+
+
+def test_ahead_checks_the_reached_end():
+    with pytest.raises(BracketError):
+        bisect_ahead(lambda values: [value > 9.0 for value in values], -6.0, 6.0, 6, (False, True))
+
+
+def test_ahead_wrong_decision_count_raises():
+    with pytest.raises(ValueError):
+        bisect_ahead(lambda values: [True], -6.0, 6.0, 6, (False, True))
