@@ -217,8 +217,13 @@ bit_missed[5:0]  falling edge of CLK                         bit k undecided at 
 previous_up      falling edge of CLK                         the last decision, which tells which comparator output moves first
 ===============  ==========================================  ===========================================================================
 
-The sign and flash decisions have no deadline yet and must have settled
-by the read at 12 ns. The sign to flash delay was 1.59 ns at tt and
+The sign decision is frozen at the fall of its clock. Its two held
+outputs form one exclusive latch, which the comparator's outputs can set
+only while the clock is high, and an undecided sign is set positive at
+the fall, which the redundancy covers (design notes, section 3.12). An
+input of exactly 0 V converts to 511 at ss_cold and 512 at tt
+(``make sign_deadline``, run records, section 5). The flash decisions
+have no deadline yet and must have settled by the read at 12 ns. The sign to flash delay was 1.59 ns at tt and
 reached about 2.9 ns at ss_cold, against 1.1 ns in the timing budget
 (design notes, sections 5.4 and 3.10, schematic). The SAR comparator's R
 decision took 388.8 ps at tt and 774.5 ps at ss_cold, against 0.7 ns in
@@ -487,24 +492,25 @@ The benches below are run by ``signoff`` at the four corners unless the
 table says otherwise. ``make ci`` also runs the pytest tests of the
 measurement code and the controller's own testbench in Icarus.
 
-============  =======================================================================================  ==================================================
-Bench         What it checks                                                                           Rows
-============  =======================================================================================  ==================================================
-conversion    whole channel with the controller in d_cosim, eight held inputs 4.3 LSB either side      conversion_typical, conversion, analog_power
-              of the sign, +T1, -T4 and +T7 thresholds, analog power, sign to flash delay
-threshold     comparator 4's positive threshold by bisection in tester mode on the whole channel,      tester_threshold
-              within 6 mV of the direct bench on the folding flash
-flash_mc      ladder, sign detector, seven flash comparators and the SAR comparator, each bisected     flash_offset_sigma, flash_in_range
-              with the same 30 fixed-seed mismatch draws at ss_cold
-sar_noise     .noise of the preamplifier loaded by the latch, tail headroom, mirrored current          sar_comparator_noise
-cdac_settle   extracted array with its drivers and the SAR comparator as load, flash and B4 steps      cdac_settling at ss_hot, both configurations
-flash_stress  unselected flash sets at full-scale input, gate voltages and lowest top plate            flash_overstress, flash_top_plate
-logic_bench   self-checking bench of the controller around the model in Icarus, reset test, no corner  logic_bench, logic_reset
-flow          stock OpenROAD flow to routing, timed after extraction at its slow and fast corners      flow_violations, flow_setup_slack, flow_hold_slack
-DRC and LVS   the drawn array against the kit's rules and against its schematic                        required of the drawn array
-sar_deadline  an R decision 50 ps either side of the fall of its clock, tt and ss_cold                 none (make sar_deadline, outside CI)
-sampler       Ron over 0 to 0.9 V and tracking HD3 of one input switch and its bootstrap               none (make sampler, outside CI)
-============  =======================================================================================  ==================================================
+=============  =======================================================================================  ==================================================
+Bench          What it checks                                                                           Rows
+=============  =======================================================================================  ==================================================
+conversion     whole channel with the controller in d_cosim, eight held inputs 4.3 LSB either side      conversion_typical, conversion, analog_power
+               of the sign, +T1, -T4 and +T7 thresholds, analog power, sign to flash delay
+threshold      comparator 4's positive threshold by bisection in tester mode on the whole channel,      tester_threshold
+               within 6 mV of the direct bench on the folding flash
+flash_mc       ladder, sign detector, seven flash comparators and the SAR comparator, each bisected     flash_offset_sigma, flash_in_range
+               with the same 30 fixed-seed mismatch draws at ss_cold
+sar_noise      .noise of the preamplifier loaded by the latch, tail headroom, mirrored current          sar_comparator_noise
+cdac_settle    extracted array with its drivers and the SAR comparator as load, flash and B4 steps      cdac_settling at ss_hot, both configurations
+flash_stress   unselected flash sets at full-scale input, gate voltages and lowest top plate            flash_overstress, flash_top_plate
+logic_bench    self-checking bench of the controller around the model in Icarus, reset test, no corner  logic_bench, logic_reset
+flow           stock OpenROAD flow to routing, timed after extraction at its slow and fast corners      flow_violations, flow_setup_slack, flow_hold_slack
+DRC and LVS    the drawn array against the kit's rules and against its schematic                        required of the drawn array
+sar_deadline   an R decision 50 ps either side of the fall of its clock, tt and ss_cold                 none (make sar_deadline, outside CI)
+sign_deadline  exactly 0 V and a sign decision either side of the fall of its clock, tt and ss_cold     none (make sign_deadline, outside CI)
+sampler        Ron over 0 to 0.9 V and tracking HD3 of one input switch and its bootstrap               none (make sampler, outside CI)
+=============  =======================================================================================  ==================================================
 
 The logic bench converts the held inputs, both sides of every flash
 threshold and a sweep. It reads tester frames of every thermometer state,

@@ -142,7 +142,7 @@ simulations at the corner named.
    20 fF to ground).
 
 3.9 Flash decision at ss_cold
-   Vtn + |Vtp| exceeds 1.08 V at ss_cold, so the latches regenerate in
+   ``Vtn + |Vtp|`` exceeds 1.08 V at ss_cold, so the latches regenerate in
    weak inversion: the sign takes about 1.1 ns and a flash decision about
    1.0 ns against 0.5 ns each in the budget. This is still open.
 

@@ -54,10 +54,9 @@ unless the row says otherwise.
 | flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | schematic | open |
 
 Rows marked open stand in `signoff/pending` with their reason, together
-with the parts that are not done yet: the routed controller's phase delay
-in the channel runs, the deadlines and defaults of the sign and flash
-decisions, the flash timing at ss_cold, flash_mc on the bootstrap block
-and the CI time. The comparator noise is an estimate from .noise,
+with the parts that are not done yet: the deadlines and defaults of the
+flash decisions, the flash timing at ss_cold, the channel's edges and
+tap settling in flash_mc, the model's flash offsets and the CI time. The comparator noise is an estimate from .noise,
 because ngspice has no periodic noise analysis. The planted faults were
 all caught in the same run: driver_long_pmos (cdac_settling 6.46 ns),
 boost_source_on_ground (model_sndr 32.53 dB at ss_cold), red_interval_bound
@@ -178,9 +177,11 @@ Run every test and the whole sign-off (this is what CI runs):
 Longer runs are make targets whose results are kept in `doc/records.rst`:
 `make sampler` runs the sampler bench (Ron over 0 to 0.9 V and tracking
 HD3) at the four corners, `make crossed` runs the block benches at six
-crossed corners (`corners/crossed.toml`), and `make model_record` runs
-the model at tt for a ramp linearity, a long spectrum and SNDR against
-input level and frequency.
+crossed corners (`corners/crossed.toml`), `make sar_deadline` and
+`make sign_deadline` time a SAR and a sign decision either side of its
+deadline on the whole channel at tt and ss_cold, and `make model_record`
+runs the model at tt for a ramp linearity, a long spectrum and SNDR
+against input level and frequency.
 
 ## 4. Interface
 
