@@ -169,7 +169,7 @@ given.
        channel's 6 ns of track. Its trapezoidal integration at reltol
        1e-3 stayed within 0.27 mV of gear at 1e-4 on every threshold,
        while the bench source with 1.5 ns of track had moved them by up
-       to 8.5 mV (design notes, section 4.4). A sample costs about 8 CPU
+       to 8.5 mV (design notes, section 4.4). A sample costs about 9 CPU
        minutes, against 2 in the 60 CPU-minute budget.
      - ``flash_mc`` at ss_cold. The comparators still fire on the bench's
        own edges, so the channel's tap settling is not in
