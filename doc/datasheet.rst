@@ -293,26 +293,26 @@ Row                     Limit            Worst figure                 Corner    
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 conversion_typical      max 2 LSB        1 LSB                        tt             1 LSB           after        schematic, extracted CDAC           CI    met
 conversion              max 2 LSB        1 LSB                        every corner   1 LSB           after        schematic, extracted CDAC           CI    met
-flash_offset_sigma      max 8 mV         6.23 mV                      ss_cold        1.77 mV         before       schematic                           CI    met
-flash_in_range          max 100 %        38.3 %                       ss_cold        61.7 %          before       schematic                           CI    met
+flash_offset_sigma      max 8 mV         7.52 mV                      ss_cold        0.48 mV         before       schematic                           CI    met
+flash_in_range          max 100 %        37.8 %                       ss_cold        62.2 %          before       schematic                           CI    met
 sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
 cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
-tester_threshold        max 3 mV         3.09 mV                      ss_cold        -0.09 mV        before       schematic, extracted CDAC           CI    open, 1.78 mV at the other corners
-analog_power            max 1000 uW      729.1 uW                     tt             270.9 uW                     schematic, extracted CDAC           CI    met
-model_sndr              min 54 dB        55.69 dB                     ff_hot         1.69 dB         after        model                               CI    met
-model_sndr_stretch      min 56 dB        55.69 dB                     ff_hot         -0.31 dB        after        model                               CI    missed at ss_hot and ff_hot, gates nothing
+tester_threshold        max 3 mV         more than 6 mV               ss_hot         below -3 mV     before       schematic, extracted CDAC           CI    open, 0.28 mV at tt, 1.59 mV at ss_cold, 0.84 mV at ff_hot
+analog_power            max 1000 uW      765.4 uW                     tt             234.6 uW                     schematic, extracted CDAC           CI    met
+model_sndr              min 54 dB        55.91 dB                     ff_hot         1.91 dB         after        model                               CI    met
+model_sndr_stretch      min 56 dB        55.91 dB                     ff_hot         -0.09 dB        after        model                               CI    missed at ff_hot, gates nothing
 model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
 logic_bench             max 0 failures   0                            tt             0                            model, controller RTL               CI    met
 logic_reset             max 0 unknown    0                            tt             0                            controller RTL                      CI    met
 flow_violations         max 0            0                            slow, fast     0                            routed controller                   CI    met
-flow_setup_slack        min 0 ns         0.044 ns                     slow, fast     0.044 ns                     routed controller, extracted        CI    met
+flow_setup_slack        min 0 ns         0.056 ns                     slow, fast     0.056 ns                     routed controller, extracted        CI    met
 flow_hold_slack         min 0 ns         0.123 ns                     slow, fast     0.123 ns                     routed controller, extracted        CI    met
 cdac_settling (array)   max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
-flash_overstress        max 0 V          0.19 V beyond VDD            tt             -0.19 V                      schematic                           CI    open, best 0.16 V at ff_hot
-flash_top_plate         min -0.3 V       -0.37 V                      ss_cold        -0.07 V                      schematic                           CI    open, met at ff_hot only (-0.27 V)
+flash_overstress        max 0 V          0.10 V beyond VDD            ss_cold        -0.10 V                      schematic                           CI    open, best 0.084 V at ss_hot
+flash_top_plate         min -0.3 V       -0.28 V                      ss_cold        0.02 V                       schematic                           CI    met
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 
-Every figure comes from the CI run of 74a0d38 (``.ci/run`` on a fresh
+Every figure comes from the CI run of e493202 (``.ci/run`` on a fresh
 clone). The channel benches simulate the schematic with the extracted CDAC
 array. The first cdac_settling row is the channel's, and the second
 belongs to the drawn array's own configuration. Both simulate the
@@ -322,7 +322,7 @@ with the direct bench, the folding flash on its own ladder fired on the
 channel's replayed edges (design notes, section 4.2). The channel runs
 carry the routed controller's 0.9 ns from a comparator edge to DAC_EN and
 its 1.25 ns from CLK to the phases at the slow corner (section 9).
-The project's rows flash_overstress and flash_top_plate are missed.
+The project's row flash_overstress is missed, and flash_top_plate is met.
 
 The analog power includes about 250 uW in the ladder. The first
 conversion after reset alone reads 740 to 745 uW at tt (design notes,
@@ -356,15 +356,15 @@ the ladder taps, the sign and flash thresholds and delays, the SAR
 comparator's offset, delay and .noise estimate, and the settling of the
 flash and SAR steps. Clock jitter is an assumption of 1 ps rms. The table
 gives the SNDR of a 4096-point coherent record (2031 cycles, 12.396 MHz)
-at each corner (CI run of 74a0d38).
+at each corner (CI run of e493202).
 
 ==========  =========  =========  ===================
 Corner      SNDR (dB)  THD (dB)   Stretch (56 dB)
 ==========  =========  =========  ===================
-tt          56.26      -66.42     met
-ss_hot      55.96      -66.30     missed
-ss_cold     56.46      -66.18     met
-ff_hot      55.69      -66.57     missed
+tt          56.35      -66.51     met
+ss_hot      56.18      -66.40     met
+ss_cold     56.58      -66.62     met
+ff_hot      55.91      -66.80     missed
 ==========  =========  =========  ===================
 
 The noise and distortion budget of the architecture (section 6) allows
@@ -469,9 +469,9 @@ Figure                            Value         Run
 ================================  ============  ============================
 CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
 CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
-route violations                  0             CI run of 74a0d38
-worst setup slack, slow and fast  0.044 ns      CI run of 74a0d38
-worst hold slack, slow and fast   0.123 ns      CI run of 74a0d38
+route violations                  0             CI run of e493202
+worst setup slack, slow and fast  0.056 ns      CI run of e493202
+worst hold slack, slow and fast   0.123 ns      CI run of e493202
 CLK rise to TRACK, slow corner    1.22 ns       flow bench, design notes 7.7
 ================================  ============  ============================
 
@@ -546,22 +546,20 @@ The table gives every entry of ``signoff/pending`` in plain words.
 ========================  ============================================================================================
 Entry                     What is not verified
 ========================  ============================================================================================
-tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 1.78 mV
-                          at tt, ss_hot and ff_hot, and misses the 3 mV agreement at ss_cold (3.09 mV).
-flash_overstress          At full scale a gate of an unselected flash set sees up to 0.19 V beyond VDD, because the
-                          bootstrap's falling edge kicks a floating bottom plate.
-flash_top_plate           At full scale a flash top plate falls to -0.37 V at ss_cold, where the diode clamps do not
-                          hold it above -0.3 V.
+tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 0.28 mV at
+                          tt, 1.59 mV at ss_cold and 0.84 mV at ff_hot, but lies more than 6 mV above it at ss_hot,
+                          outside the bench's bracket.
+flash_overstress          At full scale a gate of an unselected flash set sees up to 0.10 V beyond VDD, of which the
+                          bench's own drivers put 0.05 to 0.09 V on the control gates.
 flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
                           budget. Conversions are still correct because the flash is read at 12 ns.
-flash_mc_boot_rail        flash_mc feeds the flash samplers' gates from a bench source through 200 Ohm instead of the
-                          bootstrap block, and fires the comparators on its own edges, so the channel's tap settling
-                          is not in flash_in_range.
+flash_mc_boot_rail        flash_mc fires the comparators on its own edges rather than the channel's, so the channel's
+                          tap settling is not in flash_in_range.
 model_flash_offsets       The model gives every flash comparator comparator 4's systematic offset from the
                           comparator-alone bench, with no random comparator offsets and without the channel's tap
                           settling (1.5 to 8.4 mV below nominal).
-decision_deadlines        The sign and flash decisions have no deadline or default. An input of exactly 0 V at ss_cold
-                          leaves the sign detector metastable (code 64 against 512), a flash decision after the THERM
-                          read still switches its capacitor, and the hold latches are not exclusive.
-ci_time                   CI took 5819 s against its 30-minute aim, mostly in the conversion and threshold benches.
+decision_deadlines        The flash decisions have no deadline or default. A flash decision after the THERM read still
+                          switches its capacitor, and the flash hold latches are not exclusive.
+ci_time                   CI took 6713 s against its 30-minute aim, mostly in the conversion, flash_mc and threshold
+                          benches.
 ========================  ============================================================================================

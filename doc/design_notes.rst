@@ -376,6 +376,16 @@ simulations at the corner named.
    its comparators on its own edges, so that shift is not yet in
    ``flash_in_range``.
 
+   With the phase latches (7.7), the sign deadline (3.12) and the flash
+   handover (3.13) together, the tester-mode threshold came 0.28 mV from
+   the direct one at tt, 1.59 mV at ss_cold and 0.84 mV at ff_hot, but
+   more than 6 mV above it at ss_hot, outside the bench's bracket, so
+   that the bench stops without a figure there (``signoff sim`` of
+   ``threshold`` at each corner, schematic with the extracted CDAC). The
+   direct threshold at ss_hot fell from 385.37 to 382.44 mV and the
+   tester-mode one rose above 388.44 mV. Which of the three changes moved
+   them was not run apart, so the cause is still open.
+
 4.3 Power of the first conversion after reset
    With four conversions a transient, a first conversion after reset
    reads 740 to 745 uW at tt and the ones that follow it 714 to 731 uW

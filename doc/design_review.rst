@@ -158,8 +158,9 @@ given.
        its phase edges replayed from a tester-mode conversion of the
        channel at the same corner, read at the controller's THERM read
        with the default 0 (design notes, section 4.2).
-     - ``threshold`` at every corner (CI run of 74a0d38): 1.78 mV at tt,
-       ss_hot and ff_hot, 3.09 mV at ss_cold, which stays open in
+     - ``threshold`` at every corner: 0.28 mV at tt, 1.59 mV at ss_cold
+       and 0.84 mV at ff_hot, and more than 6 mV at ss_hot, outside the
+       bench's bracket (design notes, section 4.2), which stays open in
        ``signoff/pending`` after three recorded attempts.
    * - V2
      - ``flash_mc`` feeds the samplers' gate rails from a behavioural
@@ -225,7 +226,7 @@ given.
        much and it moves the sign to flash delay by 19 ps
        (design notes, section 5.4).
      - Each command bench prints its simulator CPU; the README records
-       them with the CI time (5819 s in the CI run of 74a0d38, with the
+       them with the CI time (6713 s in the CI run of e493202, with the
        model, the controller's bench, the flow and their faults). The
        conversion and threshold benches still miss their budgets, as the
        README states, and ``ci_time`` stays open.

@@ -502,7 +502,9 @@ input in one transient, and the late input and 0 V in a second. The
 inputs are negative, so a sign left to the default (positive) is the
 wrong one. The table gives one run at each corner (``signoff sim
 signoff/logfoldsar.toml sign_deadline``, schematic with the extracted
-CDAC).
+CDAC). The runs were made before the phase latches and the flash
+handover (design notes, sections 7.7 and 3.13) were joined with the
+sign deadline, and were not repeated after them.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ netlist.
 
 The table follows the datasheet (`doc/datasheet.rst`, section 6) and gives
 each row of the specification with its worst figure from one run of
-`.ci/run` on a fresh clone of commit 74a0d38 (the run of section 2.2).
+`.ci/run` on a fresh clone of commit e493202 (the run of section 2.2).
 Rows that name the extracted CDAC simulate the array's extracted netlist
 (capacitance only) inside the channel; every other block is a schematic
 with junction areas and estimated wire loads. Errors are after correction
@@ -37,21 +37,21 @@ unless the row says otherwise.
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
-| conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, without the routed controller's 0.99 ns from CLK to its phases (with it, 5 LSB at ss_cold in a `signoff sim` run) | schematic, extracted CDAC | met; phase_delay open |
-| analog_power at tt | 1000 uW | 729.1 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
-| flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 6.23 mV | schematic | met |
-| flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 38.3 % | schematic | met |
+| conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) | schematic, extracted CDAC | met |
+| analog_power at tt | 1000 uW | 765.4 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
+| flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.52 mV | schematic | met |
+| flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 37.8 % | schematic | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
-| tester_threshold, comparator 4, against the direct bench | 3 mV | 1.78 mV at tt, ss_hot and ff_hot, 3.09 mV at ss_cold | schematic, extracted CDAC | open |
-| model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.69 (ff_hot) to 56.46 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
-| model_sndr_stretch (gates nothing) | 56 dB | 55.69 dB at ff_hot, 55.96 dB at ss_hot | model | missed at ss_hot and ff_hot |
+| tester_threshold, comparator 4, against the direct bench | 3 mV | 0.28 mV at tt, 1.59 mV at ss_cold, 0.84 mV at ff_hot, no figure at ss_hot (more than 6 mV, outside the bench's bracket) | schematic, extracted CDAC | open |
+| model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.91 (ff_hot) to 56.58 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
+| model_sndr_stretch (gates nothing) | 56 dB | 55.91 dB at ff_hot | model | missed at ff_hot |
 | model_agreement: worst code difference, eight held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
 | logic_bench: failures of the controller's bench around the model | 0 | 0 | model at ideal parameters, controller RTL | met |
 | logic_reset: controller outputs unknown after reset | 0 | 0 | controller RTL in Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 0.044 ns, 0.123 ns | routed controller, extracted | met |
-| flash_overstress (project row) | 0 V beyond VDD | 0.16 (ff_hot) to 0.19 (tt) V | schematic | open |
-| flash_top_plate (project row) | -0.3 V | -0.27 (ff_hot) to -0.37 (ss_cold) V | schematic | open |
+| flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 0.056 ns, 0.123 ns | routed controller, extracted | met |
+| flash_overstress (project row) | 0 V beyond VDD | 0.084 (ss_hot) to 0.101 (ss_cold) V | schematic | open |
+| flash_top_plate (project row) | -0.3 V | -0.18 (ff_hot) to -0.28 (ss_cold) V | schematic | met |
 
 Rows marked open stand in `signoff/pending` with their reason, together
 with the parts that are not done yet: the deadlines and defaults of the
@@ -59,7 +59,7 @@ flash decisions, the flash timing at ss_cold, the channel's edges and
 tap settling in flash_mc, the model's flash offsets and the CI time. The comparator noise is an estimate from .noise,
 because ngspice has no periodic noise analysis. The planted faults were
 all caught in the same run: driver_long_pmos (cdac_settling 6.46 ns),
-boost_source_on_ground (model_sndr 32.53 dB at ss_cold), red_interval_bound
+boost_source_on_ground (model_sndr 35.64 dB at ss_cold), red_interval_bound
 (one logic_bench failure) and s_track_slice (LVS of the array).
 
 The channel has no feedback amplifier and no self-biased block: the SAR
@@ -110,31 +110,28 @@ them, so the comparator sees about 0.73 of the sampled signal at ss_hot
 ### 2.2 CPU time
 
 The table gives the CPU time of each bench at tt from the CI run of
-74a0d38, against the budget of the plan. The command benches print their
+e493202, against the budget of the plan. The command benches print their
 simulator CPU; for the others the wall time of the run is given. One run
 of the conversion bench is two transients of four back-to-back
 conversions and the model's block runs on the same inputs.
 
 | Bench | CPU at tt | Budget | Note |
 |---|---|---|---|
-| conversion | 4306 s | about 1200 s (80 CPU minutes over four corners), plus the model's block runs | 4020 to 4316 s at the other corners; misses its budget |
-| threshold | 2044 s | about 375 s (25 CPU minutes over four corners) | 1918 to 1990 s at the other corners: one tester-mode transient for the edges, eight direct runs, then six tester-mode transients in sequence; misses its budget |
-| flash_mc | not printed | 60 CPU minutes for 30 samples | 30 samples at ss_cold only, 5.7 to 9.6 minutes of wall time a sample on the loaded machine (file times) |
-| model_sndr | 142 s | with the logic bench, the flow and their faults: 40 CPU minutes | 137 to 143 s at the other corners, 123 to 131 s of it in block runs; its planted fault reruns it at every corner |
-| flow | 225 s | (in the 40 above) | two cores |
+| conversion | 4752 s | about 1200 s (80 CPU minutes over four corners), plus the model's block runs | 4145 to 4719 s at the other corners; misses its budget |
+| threshold | 3605 s | about 375 s (25 CPU minutes over four corners) | 3238 to 3455 (ss_hot stopped at the bracket end) s at the other corners: one tester-mode transient for the edges, eight direct runs, then nine tester-mode transients in three rounds of three side by side (the serial search's six decisions and both possible next ones); misses its budget |
+| flash_mc | 477 to 637 s a sample, 17208 s for 30 samples | 60 CPU minutes for 30 samples | at ss_cold only, on the bootstrap block with 6 ns of track (design notes, section 4.4); misses its budget |
+| model_sndr | 136 s | with the logic bench, the flow and their faults: 40 CPU minutes | 126 to 149 s at the other corners, 115 to 138 s of it in block runs; its planted fault reruns it at every corner |
+| flow | 185 s | (in the 40 above) | two cores |
 | logic_bench | 1.6 s | (in the 40 above) | one Icarus run of 300 steps |
-| cdac configuration | 108 s for the settling bench, 7 s for its fault, 12 s for DRC | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
-| cdac_settle | about 146 s at ss_hot (wall) | | |
-| flash_stress | about 38 s (wall) | | |
-| sar_noise | about 1 s | | |
-| faults of the channel configuration | 213 s (wall) | | the three planted faults, run after the rows |
+| cdac configuration | 103 s for the settling bench, 10 s for its fault, 10 s for DRC | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
+| faults of the channel configuration | 176 s (wall) | | the three planted faults, run after the rows |
 
-A whole CI run (`.ci/run` on a fresh clone of 74a0d38 with an empty HOME)
-took 5819 s (97 minutes) of wall time on the 8-core machine, against the
+A whole CI run (`.ci/run` on a fresh clone of e493202 with an empty HOME)
+took 6713 s (112 minutes) of wall time on the 8-core machine, against the
 30-minute aim. The conversion bench misses its budget after three
-recorded attempts (design notes, section 5.4), the threshold bench
-misses its own, and CI misses its aim with them. This stands in
-`signoff/pending` as `ci_time`.
+recorded attempts (design notes, section 5.4), the threshold and
+flash_mc benches miss their own, and CI misses its aim with them. This
+stands in `signoff/pending` as `ci_time`.
 
 The plot below shows the top-plate difference through the conversion of
 +4.3 LSB at tt (schematic with the extracted CDAC, drawn by
