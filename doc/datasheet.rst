@@ -551,6 +551,8 @@ tester_threshold          Comparator 4's threshold found in tester mode agrees w
                           outside the bench's bracket.
 flash_overstress          At full scale a gate of an unselected flash set sees up to 0.10 V beyond VDD, of which the
                           bench's own drivers put 0.05 to 0.09 V on the control gates.
+boot_rail_load            The seven flash comparators' input-gate RCs load the bootstrap rails, and their effect on the
+                          CDAC switches' tracking and on model_sndr is not measured.
 flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
                           budget. Conversions are still correct because the flash is read at 12 ns.
 flash_mc_boot_rail        flash_mc fires the comparators on its own edges rather than the channel's, so the channel's

@@ -314,7 +314,11 @@ simulations at the corner named.
    5 kOhm each. With two comparators on the rail in ``flash_stress`` the
    boost fell by about 19 mV at tt. The conversion at tt
    (``signoff sim``, schematic) still gave codes within 1 LSB of ideal at
-   all eight inputs, at 755 uW.
+   all eight inputs, at 755 uW. The sampler bench and the model's sampler
+   run carry no flash load on the rail, and the held inputs of the
+   conversion bench do not show a tracking error, so the effect of the
+   seven comparators' load on the CDAC switches was not measured. It is
+   open in ``signoff/pending`` (``boot_rail_load``).
 
 4. Channel benches
 ==================
@@ -399,7 +403,8 @@ simulations at the corner named.
    (the input plus VDD through 200 Ohm) with 1.5 ns of track, integrated
    trapezoidally at reltol 1e-3. One sample without mismatch at ss_cold
    (the sign and flash comparators before sections 3.12 and 3.13) was run
-   four ways, each with the bench's 9-step search of every threshold (0.27
+   four ways by a script outside the repository that calls the bench's own
+   search on the schematic, each with the bench's 9-step search of every threshold (0.27
    mV steps). The table gives the largest threshold difference against the
    bootstrap block with the channel's 6 ns of track and gear at reltol
    1e-4, whose thresholds all lay within 0.68 mV of nominal.
