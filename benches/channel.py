@@ -66,6 +66,14 @@ SAVED += tuple(f"v(xcore.ready{j})" for j in range(1, 8))
 REFERENCES = (("vrefp", "vrefp"), ("vrefn", "0"), ("vcm", "vcm"),
               ("ladp", "vrefp"), ("ladn", "0"))
 
+# Integration settings (options, xtrtol), each validated against gear at
+# reltol 1e-4 (design notes 5.4). The XSPICE devices force trtol to 1 and
+# ignore .option trtol, so only xtrtol raises it. With xtrtol 7 every code
+# and top plate holds, but the gated phase edges move by up to 22 ps, so
+# the tester-mode runs, whose threshold follows those edges, keep trtol 1.
+CODES = ("method=gear reltol=1e-3", 7)
+EDGES = ("method=gear reltol=1e-3", None)
+
 
 def conversion_start(index):
     return START + index * CONVERSION
@@ -104,7 +112,7 @@ def clock_wave(stop_s, high_times):
 
 
 def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(),
-         high_times=None):
+         high_times=None, integration=CODES):
     """A transient deck of the channel holding one differential input, or
     converting a list of them back to back."""
     inputs = list(vin_v) if isinstance(vin_v, (list, tuple)) else [vin_v]
@@ -171,12 +179,13 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         "* 10 GOhm from every node to ground lets the operating point of the",
         "* floating plates, bootstraps and latches converge.",
         ".option rshunt=1e10",
-        ".option method=gear reltol=1e-4",
+        f".option {integration[0]}",
         save,
         f".tran 50p {stop_s:.4g}",
         "",
         ".control",
         "set wr_singlescale",
+        *([f"set xtrtol={integration[1]}"] if integration[1] else []),
         "run",
         f"eprint {' '.join(EVENTS)} > events.txt",
         probes,

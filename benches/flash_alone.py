@@ -105,6 +105,71 @@ def control_lines(conversions, sel_fired, track_ns=TRACK_NS):
     return lines
 
 
+def _centred_pwl(edges, start_high):
+    """PWL text of a logic wave whose 50 ps edges are centred on the
+    given times (ns)."""
+    level = 1.0 if start_high else 0.0
+    points = [(0.0, level)]
+    for time in sorted(edges):
+        points.append((time - EDGE_NS / 2, level))
+        level = 1.0 - level
+        points.append((time + EDGE_NS / 2, level))
+    return " ".join(f"{t:.4f}n {{{v:g}*vdd}}" for t, v in points)
+
+
+def replay_times(edges, conversions, sel_fired, track_ns=TRACK_NS):
+    """Switching times (ns) of every control net for a run of conversions,
+    replaying the edges of one block-run conversion (s from its start, as
+    flash_edges.block_edges gives them).
+
+    Track lasts track_ns from the rise of trk_e to its fall, and the other
+    edges of the start of track keep their delay from that rise. The
+    edges after sampling keep their delay from the fall of trk_e. SEL
+    rises at the block run's SEL time and falls with the next fall of
+    prep, as the held sign clears with hold.
+    """
+    track_rise, sample = edges["trk_e"]
+    times = {"trk_e": [], "trk": [], "trk_b": [], "prep": [], "sclk": [],
+             "sel_h": [], "sel_l": []}
+    delay_ns = {name: (edges[name][0] - track_rise) * 1e9 for name in ("trk_e", "trk", "trk_b", "prep")}
+    after_ns = {name: (edges[name][1] - sample) * 1e9 for name in ("trk_e", "trk", "trk_b", "prep")}
+    sclk_ns = [(time - sample) * 1e9 for time in edges["sclk"]]
+    sel_ns = (edges["sel"][0] - sample) * 1e9
+
+    for index in range(conversions):
+        start = sample_ns(index, track_ns) - track_ns
+        for name in delay_ns:
+            times[name] += [start + delay_ns[name], sample_ns(index, track_ns) + after_ns[name]]
+        times["sclk"] += [sample_ns(index, track_ns) + value for value in sclk_ns]
+        fall = sample_ns(index + 1, track_ns) - track_ns + delay_ns["prep"]
+        sel = times[sel_fired[index]]
+        sel.append(sample_ns(index, track_ns) + sel_ns)
+        if index + 1 < conversions:
+            sel.append(fall)
+    return times
+
+
+def replay_lines(edges, conversions, sel_fired, track_ns=TRACK_NS):
+    """Control drivers on the edges of a block run, each net from a bench
+    source through its own inverter pair."""
+    times = replay_times(edges, conversions, sel_fired, track_ns)
+    lines = ["* control on the block run's edges, each through its own inverter pair"] + DRIVE
+    for name, wave in times.items():
+        lines.append(f"V{name} {name}_src 0 PWL({_centred_pwl(wave, name in ('trk_b', 'prep'))})")
+        lines.append(f"XD{name} {name}_src {name} vdd 0 drive")
+    return lines
+
+
+def read_ns(edges, index, track_ns=TRACK_NS):
+    """Read instant of conversion index (ns): the block run's read edge
+    after its sampling instant."""
+    return sample_ns(index, track_ns) + (edges["read"][0] - edges["trk_e"][1]) * 1e9
+
+
+def sclk_fall_ns(edges, index, track_ns=TRACK_NS):
+    return sample_ns(index, track_ns) + (edges["sclk"][1] - edges["trk_e"][1]) * 1e9
+
+
 def reference_lines():
     return [
         "* references, each through its own 10 ohm",

@@ -92,6 +92,18 @@ def phase_lines(times, shift):
     return lines
 
 
+def supply_lines():
+    """Supply, and the ladder through 10 Ohm from each reference."""
+    return [
+        "vdd_src vdd 0 {vdd}",
+        "vladp_src ladp_ideal 0 {vrefp}",
+        "rladp_src ladp_ideal ladp 10",
+        "vladn_src ladn_ideal 0 0",
+        "rladn_src ladn_ideal ladn 10",
+        f"xlad ladp ladn {LADDER_TAPS} 0 ladder",
+    ]
+
+
 def deck(context, vin_v, times, read_s, title):
     shift = times["trk_e"][0] - LEAD_S
     read = read_s - shift
@@ -101,12 +113,7 @@ def deck(context, vin_v, times, read_s, title):
         f".include {context['netlist']}",
         f".include {channel.FLASH}",
         "",
-        "vdd_src vdd 0 {vdd}",
-        "vladp_src ladp_ideal 0 {vrefp}",
-        "rladp_src ladp_ideal ladp 10",
-        "vladn_src ladn_ideal 0 0",
-        "rladn_src ladn_ideal ladn 10",
-        f"xlad ladp ladn {LADDER_TAPS} 0 ladder",
+        *supply_lines(),
         "",
         "* held input through 50 Ohm a side",
         f"vinp_src inp_ideal 0 {{vcm + {vin_v / 2:.9g}}}",

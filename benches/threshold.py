@@ -12,8 +12,10 @@ import flash_direct  # noqa: E402
 from channel import codes, spice  # noqa: E402
 from measure import bisect  # noqa: E402
 
-BRACKET_MV = 6.0
-STEPS = 6
+# A serial search of 4 mV either side of the direct threshold, 0.25 mV
+# at the end. An end reached is decided too, and a wrong end fails.
+BRACKET_MV = 4.0
+STEPS = 5
 
 # frame order after TSYNC: SIGN, THERM[7], ..., THERM[1], RED
 FRAME_BIT = {"sign": 0, **{f"therm{j}": 8 - j for j in range(1, 8)}, "red": 8}
@@ -35,7 +37,7 @@ def tester_decision(context, vin_mv, step, probes="", names=(), saves=()):
     folder = context["folder"] / f"tester_{step:02d}"
     stop = channel.START + (4 + FRAME_BIT[f"therm{COMPARATOR}"]) * channel.PERIOD
     text = channel.deck(context, 1e-3 * vin_mv, stop, test=True, probes=probes, saves=saves,
-                        title=f"tester mode at {vin_mv:.4f} mV")
+                        title=f"tester mode at {vin_mv:.4f} mV", integration=channel.EDGES)
     figures = spice.run_text(text, folder, names=names, timeout_s=channel.HANG_GUARD_S)
     return frame_bit(channel.read_events(folder), f"therm{COMPARATOR}"), figures
 
@@ -54,23 +56,30 @@ def main():
                                           NOMINAL_MV)
     print(f"direct_threshold_mv = {direct_mv:.4f}")
 
-    step = [1]
+    trials = []
 
-    def decide_batch(values_mv):
-        first = step[0]
-        step[0] += len(values_mv)
-        jobs = [(index, lambda index=index, vin_mv=vin_mv: tester_decision(context, vin_mv, first + index)[0])
-                for index, vin_mv in enumerate(values_mv)]
-        done = channel.run_parallel(jobs)
-        return [done[index] for index in range(len(values_mv))]
+    def decide(values_mv):
+        vin_mv = float(values_mv[0])
+        decision = bool(tester_decision(context, vin_mv, len(trials) + 1)[0])
+        trials.append((vin_mv, decision))
+        print(f"# tester mode at {vin_mv:.4f} mV: THERM[{COMPARATOR}] = {int(decision)}")
+        return [decision]
 
-    # THERM[4] is 0 below the threshold.  Two steps of the search are
-    # simulated side by side, the middle and both quarter points, which
-    # leaves the decisions and the result as a serial search has them.
-    # The bracket ends are simulated only when the search reaches one,
-    # and then a wrong end raises, which fails the row.
-    tester_mv, _ = bisect.bisect_ahead(decide_batch, direct_mv - BRACKET_MV, direct_mv + BRACKET_MV,
-                                       STEPS, expect=(False, True))
+    # THERM[4] is 0 below the threshold
+    try:
+        found, _, _ = bisect.bisect_all(decide, [direct_mv - BRACKET_MV], [direct_mv + BRACKET_MV],
+                                        STEPS, expect=(False, True))
+    except bisect.BracketError:
+        low, high = bisect.decided_bracket(trials)
+        if high is None:
+            print(f"# THERM[{COMPARATOR}] is 0 up to {low:.4f} mV, {low - direct_mv:+.4f} mV "
+                  f"from the direct threshold: the tester-mode threshold lies above the bracket")
+        elif low is None:
+            print(f"# THERM[{COMPARATOR}] is 1 down to {high:.4f} mV, {high - direct_mv:+.4f} mV "
+                  f"from the direct threshold: the tester-mode threshold lies below the bracket")
+        channel.report_cpu("threshold")
+        raise
+    tester_mv = float(found[0])
 
     print(f"tester_threshold_mv = {tester_mv:.4f}")
     print(f"delta_mv = {abs(tester_mv - direct_mv):.4f}")

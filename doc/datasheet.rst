@@ -497,10 +497,10 @@ Bench          What it checks                                                   
 =============  =======================================================================================  ==================================================
 conversion     whole channel with the controller in d_cosim, eight held inputs 4.3 LSB either side      conversion_typical, conversion, analog_power
                of the sign, +T1, -T4 and +T7 thresholds, analog power, sign to flash delay
-threshold      comparator 4's positive threshold by bisection in tester mode on the whole channel,      tester_threshold
-               within 6 mV of the direct bench on the folding flash
-flash_mc       ladder, sign detector, seven flash comparators and the SAR comparator, each bisected     flash_offset_sigma, flash_in_range
-               with the same 30 fixed-seed mismatch draws at ss_cold
+threshold      comparator 4's positive threshold by a serial search in tester mode on the whole         tester_threshold
+               channel, within 4 mV of the direct bench on the folding flash, to 0.25 mV
+flash_mc       ladder, sign detector, seven flash comparators and the SAR comparator on the edges of a  flash_offset_sigma, flash_in_range
+               block run of the clock gating, each bisected, 30 fixed-seed mismatch draws at ss_cold
 sar_noise      .noise of the preamplifier loaded by the latch, tail headroom, mirrored current          sar_comparator_noise
 cdac_settle    extracted array with its drivers and the SAR comparator as load, flash and B4 steps      cdac_settling at ss_hot, both configurations
 flash_stress   unselected flash sets at full-scale input, gate voltages and lowest top plate            flash_overstress, flash_top_plate
@@ -555,8 +555,6 @@ boot_rail_load            The seven flash comparators' input-gate RCs load the b
                           CDAC switches' tracking and on model_sndr is not measured.
 flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
                           budget. Conversions are still correct because the flash is read at 12 ns.
-flash_mc_boot_rail        flash_mc fires the comparators on its own edges rather than the channel's, so the channel's
-                          tap settling is not in flash_in_range.
 model_flash_offsets       The model gives every flash comparator comparator 4's systematic offset from the
                           comparator-alone bench, with no random comparator offsets and without the channel's tap
                           settling (1.5 to 8.4 mV below nominal).

@@ -426,6 +426,93 @@ simulations at the corner named.
    On the comparators of sections 3.12 and 3.13 the same comparison
    again gave at most 0.27 mV (c2_neg), at 1187 and 544 s of CPU.
 
+4.5 Mismatch bench on the channel's edges
+   ``flash_mc`` fired its comparators on edges of its own (prepare
+   0.3 ns and SEL 2.6 ns after sampling), so the tap settling of
+   section 4.2 was not in ``flash_in_range``, and a sample took 477 to
+   637 s of CPU in nine or ten fresh ngspice sessions. A sample now
+   starts with a block run of the clock gating and the sign detector
+   (``benches/flash_edges.py``): the bench clock, the controller's
+   phases at 1.25 ns from the clock as in the channel decks, an input at
+   comparator 4's threshold, and every gated net loaded with the core's
+   wire capacitor and lumped gates of the widths that the channel hangs
+   on it. Its edges at VDD/2 and the rise of the held sign (SEL) are
+   replayed into the flash deck through the bench's inverter drivers.
+   Against one tester-mode transient of the channel (schematic CDAC,
+   gear at reltol 1e-3 with xtrtol 7) the block run's edges lay within
+   25 ps at ss_cold and 11 ps at tt, and its SEL 3.6 ps (ss_cold) and
+   37 ps (tt) late. The cause of the difference at tt was not found, and
+   the bench runs at ss_cold only.
+
+   Every run of a sample now shares one ngspice session driven through a
+   pipe (``alter`` of the input sources, then ``tran``), so the deck is
+   parsed once and keeps its mismatch draw. The device order of the deck
+   is that of the earlier bench, so each seed draws the same mismatch as
+   before. The search is the nine-step bisection over the same spans,
+   started on the middle half of each span with eight steps
+   (``measure.bisect.bisect_inside_out``). That keeps the grid of
+   0.273 mV, and a threshold beyond the middle half goes on in its outer
+   quarter, so the result equals the nine-step bisection with one run
+   fewer.
+
+   Three seeds at ss_cold (``signoff sim signoff/logfoldsar.toml
+   flash_mc --corner ss_cold --samples 3``, schematic) were run four ways
+   on a machine loaded with about 20 other simulations. The table gives
+   the CPU of a sample and the largest threshold difference against the
+   nine-step bisection on the channel's edges.
+
+   ==============================================  ===========  ==========================
+   Edges, sessions, search                         CPU (s)      Largest difference
+   ==============================================  ===========  ==========================
+   own edges, a session a step, nine steps         474 to 527   see the next table
+   channel's edges, one session, nine steps        534 to 589   reference
+   channel's edges, one session, interpolated      371 to 624   0.563 mV (c5_pos, seed 1)
+   channel's edges, one session, middle half       402 to 446   none (0.0005 mV, printing)
+   ==============================================  ===========  ==========================
+
+   The reference runs also measured the latch differentials at 15
+   instants after firing, which costs some of their CPU.
+
+   The interpolated search estimated each threshold from the latch
+   differentials of two pairs of runs and confirmed it with a decision
+   0.125 mV either side. It was not taken. The zero of every latch
+   differential moves by 1 to 10 mV during the first 0.5 ns of
+   regeneration and settles on the decision threshold only within about
+   2 mV of it, so a coarse pair of runs was needed before the fine one,
+   and failed confirmations cost up to five more runs. On seed 1
+   comparator 3's positive set decided both ways at the same input in two
+   runs in which only the other comparators' inputs differed, which was
+   reproduced in a fresh session, so the comparators couple through the
+   shared ladder and controls by a few tenths of a mV.
+
+   The channel's edges move every flash threshold towards zero, as in
+   section 4.2. The table gives the mean over the three seeds of the
+   threshold on the channel's edges less the threshold on the bench's own
+   edges (mV). The sign moves by less than 0.01 mV and the SAR offset by
+   -0.08 mV.
+
+   ==========  ========  ========
+   Comparator  Positive  Negative
+   ==========  ========  ========
+   1           -1.19     +1.18
+   2           -3.28     +3.46
+   3           -4.38     +5.01
+   4           -6.47     +6.20
+   5           -7.29     +6.56
+   6           -5.92     +5.56
+   7           -4.10     +4.01
+   ==========  ========  ========
+
+   ``range_used_pct`` of the three seeds went from 20.5, 23.9 and 23.7 %
+   to 24.5, 23.7 and 30.1 %.
+
+   Two other ways to shorten a run were tried on the same three seeds and
+   not taken. A maximum step of 100 ps in place of 50 ps moved 13 or 14
+   thresholds of each seed, by up to 1.9 mV (comparator 3's positive set,
+   seed 1), and saved no CPU (425 to 474 s against 402 to 446 s). A
+   maximum step of 200 ps had flipped decisions 0.14 mV from the
+   thresholds of seed 1 already.
+
 5. Simulator traps
 ==================
 
@@ -444,10 +531,10 @@ simulations at the corner named.
    idle currents are read from a transient or from device currents.
 
 5.4 Tolerances of the channel transient
-   One conversion of sign+4.3 at tt (schematic) was rerun with looser
-   settings, against 489 CPU seconds at gear, reltol=1e-4 and the 50 ps
-   maximum step. The CPU time of one deck varies by up to 15% from run to
-   run on the shared machine.
+   One conversion of sign+4.3 at tt (schematic) was first rerun with
+   looser settings, against 489 CPU seconds at gear, reltol=1e-4 and the
+   50 ps maximum step. The CPU time of one deck varies by up to 15% from
+   run to run on the shared machine.
 
    ==================  ========  ===========  ==================
    Setting             CPU (s)   Power (uW)   Sign to flash (ns)
@@ -461,8 +548,45 @@ simulations at the corner named.
    reltol=1e-3         277       732.425      1.57429
    ==================  ========  ===========  ==================
 
-   Only reltol saves much, and it moves the delay by 19 ps, so the channel
-   benches keep the settings as used.
+   The trtol row measured nothing. Every channel log prints "Reducing
+   trtol to 1 for xspice 'A' devices", and ngspice then ignores
+   ``.option trtol``, so that run repeated the first. Only ``set xtrtol``
+   in the control block raises it (the log then reads "Override trtol to
+   7"). One conversion of +T3+4.3 LSB at tt (schematic with the extracted
+   CDAC, one run each, side by side on a loaded machine) gave the CPU
+   below as a share of the 402.7 s of gear at reltol 1e-4. Every run gave
+   code 676, and the top-plate difference before each comparison moved
+   by at most 4.2 uV. KLU left 87 nodes in the other state at the
+   operating point and is not used.
+
+   ==================================  ===========  =================
+   Setting                             CPU share    Newton iterations
+   ==================================  ===========  =================
+   gear, reltol 1e-4                   1            21,532
+   gear, reltol 1e-3                   0.51         11,106
+   trapezoidal, reltol 1e-4            0.80         16,992
+   gear, reltol 1e-4, xtrtol 7         0.68         13,090
+   gear, reltol 1e-3, xtrtol 7         0.37         6,471
+   trapezoidal, reltol 1e-3, xtrtol 7  0.54         10,192
+   KLU                                 0.91         20,569
+   ==================================  ===========  =================
+
+   The held inputs decide far from every deadline, so a setting was
+   validated on four things at every corner against gear at reltol 1e-4
+   (the reference, which the CI run of e493202 used): the codes of the
+   eight held inputs, the top-plate difference just before each of the
+   56 comparisons of the conversion bench, the tester-mode threshold,
+   and at ss_cold the cases of ``make sign_deadline`` and ``make
+   sar_deadline``. The reference runs used the tree of c4634de, whose
+   circuits are those of e493202, and every run was a ``signoff sim`` of
+   the bench on the schematic with the extracted CDAC. The plate
+   difference was compared with ``python3 -m measure.compare`` on the
+   two conversion folders of each corner. The tester-mode decisions of
+   the reference were made by a script outside the repository that calls
+   the threshold bench's own ``tester_decision`` with the reference
+   setting, at the inputs named below.
+
+@@VALIDATION@@
 
 6. CDAC layout
 ==============

@@ -170,12 +170,15 @@ given.
        channel's 6 ns of track. Its trapezoidal integration at reltol
        1e-3 stayed within 0.27 mV of gear at 1e-4 on every threshold,
        while the bench source with 1.5 ns of track had moved them by up
-       to 8.5 mV (design notes, section 4.4). A sample costs about 9 CPU
-       minutes, against 2 in the 60 CPU-minute budget.
-     - ``flash_mc`` at ss_cold. The comparators still fire on the bench's
-       own edges, so the channel's tap settling is not in
-       ``flash_in_range``; open in ``signoff/pending``
-       (``flash_mc_boot_rail``).
+       to 8.5 mV (design notes, section 4.4). The comparators fire on
+       the edges of a block run of the clock gating and the sign detector
+       at the corner, so the channel's tap settling is in
+       ``flash_in_range``, and a sample's runs share one ngspice session
+       and one bisection started on the middle half of each span (design
+       notes, section 4.5).
+     - ``flash_mc`` at ss_cold; the block run's edges against a channel
+       transient and the search against the nine-step bisection on three
+       seeds (design notes, section 4.5).
    * - V3
      - At full scale the bootstrap's falling edge kicks a floating bottom
        plate of an unselected set: 0.19 V beyond VDD (tt) and a top

@@ -19,12 +19,7 @@ def bisect_all(decide, low, high, steps, expect=None):
     thresholds whose final bracket reaches one, which saves two calls.
     Returns the thresholds and the final lower and upper bracket ends.
     """
-    low = np.array(low, dtype=float, ndmin=1)
-    high = np.array(high, dtype=float, ndmin=1)
-    if low.shape != high.shape:
-        raise BracketError("bracket ends differ in length")
-    if steps < 1 or int(steps) != steps:
-        raise ValueError(f"step count must be a positive integer, not {steps}")
+    low, high = _brackets(low, high, steps, 1)
     first_low, first_high = low.copy(), high.copy()
 
     if expect is None:
@@ -46,6 +41,16 @@ def bisect_all(decide, low, high, steps, expect=None):
     if expect is not None:
         _confirm_ends(decide, first_low, first_high, low, high, at_low, at_high)
     return 0.5 * (low + high), low, high
+
+
+def _brackets(low, high, steps, fewest):
+    low = np.array(low, dtype=float, ndmin=1)
+    high = np.array(high, dtype=float, ndmin=1)
+    if low.shape != high.shape:
+        raise BracketError("bracket ends differ in length")
+    if steps < fewest or int(steps) != steps:
+        raise ValueError(f"step count must be an integer of at least {fewest}, not {steps}")
+    return low, high
 
 
 def _check_ends(at_low, at_high, indices):
@@ -86,45 +91,73 @@ def _decisions(decide, values):
     return result
 
 
-def bisect_ahead(decide_batch, low, high, steps, expect):
-    """Bisect one threshold two steps at a time.
+def bisect_inside_out(decide, low, high, steps, expect):
+    """bisect_all over (low, high) with steps and expect, one run fewer.
 
-    decide_batch takes a list of trial values and returns one boolean a
-    value, so that a caller can simulate them side by side.  Each batch
-    holds the middle of the bracket and both quarter points, of which the
-    next step needs one.  The decisions taken are those of bisect_all with
-    the same arguments, so are the threshold and the final bracket ends.
+    The search starts on the middle half of each bracket with one step
+    fewer, which keeps the grid.  An inner end that a final bracket
+    reaches is decided once more, and a threshold found beyond it goes
+    on in its outer quarter with two steps fewer.  With monotonic
+    decisions the final brackets are those of bisect_all, whose second
+    step only decides the quarter points.
     """
-    first_low, first_high = float(low), float(high)
-    width = first_high - first_low
-    tolerance = 1e-9 * abs(width)
-    known = []
-    step = [0]
+    low, high = _brackets(low, high, steps, 3)
+    if bool(expect[0]) == bool(expect[1]):
+        raise ValueError("expected end decisions must differ")
+    at_low = np.full(low.shape, bool(expect[0]))
+    at_high = np.full(low.shape, bool(expect[1]))
+    centre, quarter = 0.5 * (low + high), 0.25 * (high - low)
+    inner_low, inner_high = centre - quarter, centre + quarter
 
-    def cached(value):
-        for trial, decision in known:
-            if abs(trial - value) <= tolerance:
-                return decision
-        return None
+    lows, highs = inner_low.copy(), inner_high.copy()
+    everyone = np.ones(low.shape, dtype=bool)
+    for _ in range(int(steps) - 1):
+        lows, highs = _step(decide, lows, highs, at_low, everyone)
 
-    def decide(values):
-        value = float(values[0])
-        inside = min(first_low, first_high) < value < max(first_low, first_high)
-        decision = cached(value)
-        if decision is None:
-            trials = [value]
-            if inside and step[0] + 1 < steps:
-                quarter = 0.25 * width / 2.0 ** step[0]
-                trials += [value - quarter, value + quarter]
-            found = list(decide_batch(trials))
-            if len(found) != len(trials):
-                raise ValueError(f"decide_batch returned {len(found)} decisions "
-                                 f"for {len(trials)} values")
-            known.extend(zip(trials, (bool(x) for x in found)))
-            decision = bool(found[0])
-        if inside:
-            step[0] += 1
-        return [decision]
+    # an inner end reached is decided; the others wait at their middle
+    reached_low, reached_high = lows == inner_low, highs == inner_high
+    outer = np.zeros(low.shape, dtype=bool)
+    if (reached_low | reached_high).any():
+        trial = np.where(reached_low, inner_low,
+                         np.where(reached_high, inner_high, 0.5 * (lows + highs)))
+        decided = _decisions(decide, trial)
+        beyond_low = reached_low & (decided == at_high)
+        beyond_high = reached_high & (decided == at_low)
+        outer = beyond_low | beyond_high
+        lows = np.where(beyond_low, low, np.where(beyond_high, inner_high, lows))
+        highs = np.where(beyond_low, inner_low, np.where(beyond_high, high, highs))
 
-    threshold, lows, highs = bisect_all(decide, [first_low], [first_high], steps, expect=expect)
-    return float(threshold[0]), (float(lows[0]), float(highs[0]))
+    if outer.any():
+        for _ in range(int(steps) - 2):
+            lows, highs = _step(decide, lows, highs, at_low, outer)
+        _confirm_ends(decide, np.where(outer, low, np.nan), np.where(outer, high, np.nan),
+                      lows, highs, at_low, at_high)
+    return 0.5 * (lows + highs), lows, highs
+
+
+def _step(decide, lows, highs, at_low, active):
+    """One bisection step of the active thresholds.  The others are
+    decided at their middle too, and keep their bracket."""
+    middle = 0.5 * (lows + highs)
+    below = _decisions(decide, middle) == at_low
+    lows = np.where(active & below, middle, lows)
+    highs = np.where(active & ~below, middle, highs)
+    return lows, highs
+
+
+def decided_bracket(trials):
+    """The bracket that (value, decision) trials of a rising decision
+    leave: the largest value decided low and the smallest decided high,
+    each None where no trial decided that way."""
+    lows, highs = [], []
+    for value, decision in trials:
+        if not isinstance(decision, (bool, np.bool_)):
+            raise ValueError(f"decision at {value!r} is not a boolean: {decision!r}")
+        (highs if decision else lows).append(float(value))
+    if not lows and not highs:
+        raise ValueError("no trials")
+    low = max(lows) if lows else None
+    high = min(highs) if highs else None
+    if low is not None and high is not None and low > high:
+        raise BracketError(f"decision not monotonic: low at {low:g}, high at {high:g}")
+    return low, high

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.bisect import BracketError, bisect, bisect_ahead, bisect_all
+from measure.bisect import BracketError, bisect, bisect_all, bisect_inside_out, decided_bracket
 
 
 def test_rising_decision_found_within_resolution():
@@ -106,52 +106,103 @@ def test_known_end_decisions_still_catch_a_bad_bracket():
 
 
 # ----------------------------------------------------------------------
-# Two steps a batch
+# Middle half first
 # ----------------------------------------------------------------------
 
-def serial_and_ahead(decide, low, high, steps, expect):
-    batches = []
+def counted(thresholds, rising=True):
+    thresholds = np.array(thresholds, dtype=float)
+    calls = []
 
-    def batch(values):
-        batches.append(list(values))
-        return [decide(value) for value in values]
-
-    serial = bisect_all(lambda values: [decide(float(values[0]))], [low], [high], steps,
-                        expect=expect)
-    ahead = bisect_ahead(batch, low, high, steps, expect)
-    return (float(serial[0][0]), (float(serial[1][0]), float(serial[2][0]))), ahead, batches
+    def decide(values):
+        calls.append(values.copy())
+        return values > thresholds if rising else values < thresholds
+    return decide, calls
 
 
-@pytest.mark.parametrize("threshold", [-5.93, -0.01, 0.0, 2.2, 5.99])
-def test_ahead_equals_serial_rising(threshold):
-    serial, ahead, batches = serial_and_ahead(lambda x: x > threshold, -6.0, 6.0, 6, (False, True))
-    assert ahead == serial
-    assert abs(ahead[0] - threshold) <= 12.0 / 2 ** 7 + 1e-12
+# inside the middle half, next to both inner ends, in both outer quarters
+# and next to both outer ends
+SPREAD = [0.3, -12.0, 34.9, -34.9, 35.1, -35.1, 52.0, -60.0, 69.9, -69.9, 17.5]
 
 
-def test_ahead_equals_serial_falling_and_reversed_bracket():
-    serial, ahead, _ = serial_and_ahead(lambda x: x < 1.37, 6.0, -6.0, 6, (False, True))
-    assert ahead == serial
-    assert ahead[0] == pytest.approx(1.37, abs=12.0 / 2 ** 7)
+def test_inside_out_equals_bisect_all():
+    width = np.full(len(SPREAD), 70.0)
+    decide, _ = counted(SPREAD)
+    reference = bisect_all(decide, -width, width, 9, expect=(False, True))
+    decide, _ = counted(SPREAD)
+    found = bisect_inside_out(decide, -width, width, 9, expect=(False, True))
+    for mine, theirs in zip(found, reference):
+        assert np.array_equal(mine, theirs)
+    assert np.all(np.abs(found[0] - SPREAD) <= 140.0 / 2 ** 10 + 1e-12)
 
 
-def test_ahead_takes_three_values_a_batch_and_half_the_batches():
-    _, _, batches = serial_and_ahead(lambda x: x > 0.4, -6.0, 6.0, 6, (False, True))
-    assert [len(batch) for batch in batches] == [3, 3, 3]
-    assert batches[0] == [0.0, -3.0, 3.0]
+def test_inside_out_equals_bisect_all_falling_and_reversed():
+    decide, _ = counted([3.3, -40.0], rising=False)
+    reference = bisect_all(decide, [70.0, 70.0], [-70.0, -70.0], 9, expect=(False, True))
+    decide, _ = counted([3.3, -40.0], rising=False)
+    found = bisect_inside_out(decide, [70.0, 70.0], [-70.0, -70.0], 9, expect=(False, True))
+    assert np.array_equal(found[0], reference[0])
 
 
-def test_ahead_odd_step_count_ends_with_a_single_value():
-    serial, ahead, batches = serial_and_ahead(lambda x: x > 0.4, -6.0, 6.0, 5, (False, True))
-    assert ahead == serial
-    assert [len(batch) for batch in batches] == [3, 3, 1]
+def test_inside_out_saves_one_run_inside_the_middle_half():
+    decide, calls = counted([0.3, -12.0, 20.0])
+    bisect_inside_out(decide, [-70.0] * 3, [70.0] * 3, 9, expect=(False, True))
+    assert len(calls) == 8
+    assert np.array_equal(calls[0], [0.0, 0.0, 0.0])
 
 
-def test_ahead_checks_the_reached_end():
-    with pytest.raises(BracketError):
-        bisect_ahead(lambda values: [value > 9.0 for value in values], -6.0, 6.0, 6, (False, True))
+def test_inside_out_outer_threshold_costs_more_runs():
+    decide, calls = counted([0.3, 52.0])
+    found, _, _ = bisect_inside_out(decide, [-70.0] * 2, [70.0] * 2, 9, expect=(False, True))
+    assert len(calls) == 8 + 1 + 7
+    assert found[1] == pytest.approx(52.0, abs=140.0 / 2 ** 10)
 
 
-def test_ahead_wrong_decision_count_raises():
+def test_inside_out_beyond_the_bracket_raises():
+    decide, _ = counted([0.0, 75.0])
+    with pytest.raises(BracketError, match="index 1"):
+        bisect_inside_out(decide, [-70.0] * 2, [70.0] * 2, 9, expect=(False, True))
+    decide, _ = counted([-80.0, 0.0])
+    with pytest.raises(BracketError, match="index 0"):
+        bisect_inside_out(decide, [-70.0] * 2, [70.0] * 2, 9, expect=(False, True))
+
+
+def test_inside_out_bad_arguments_raise():
+    decide, _ = counted([0.0])
     with pytest.raises(ValueError):
-        bisect_ahead(lambda values: [True], -6.0, 6.0, 6, (False, True))
+        bisect_inside_out(decide, [-1.0], [1.0], 2, expect=(False, True))
+    with pytest.raises(ValueError):
+        bisect_inside_out(decide, [-1.0], [1.0], 9, expect=(True, True))
+    with pytest.raises(ValueError):
+        bisect_inside_out(lambda values: [True], [-1.0, -1.0], [1.0, 1.0], 9,
+                          expect=(False, True))
+
+
+# ----------------------------------------------------------------------
+# Bracket left by the trials
+# ----------------------------------------------------------------------
+
+def test_decided_bracket_known_answer():
+    trials = [(392.0, False), (394.0, True), (393.0, True), (392.5, False)]
+    assert decided_bracket(trials) == (392.5, 393.0)
+
+
+def test_decided_bracket_either_order():
+    trials = [(1.0, False), (3.0, True), (2.0, False), (5.0, True)]
+    assert decided_bracket(trials) == decided_bracket(trials[::-1]) == (2.0, 3.0)
+
+
+def test_decided_bracket_one_sided():
+    assert decided_bracket([(386.44, False), (382.44, False)]) == (386.44, None)
+    assert decided_bracket([(-1.0, True), (-3.0, True)]) == (None, -3.0)
+
+
+def test_decided_bracket_not_monotonic_raises():
+    with pytest.raises(BracketError):
+        decided_bracket([(1.0, True), (2.0, False)])
+
+
+def test_decided_bracket_missing_or_garbled_raises():
+    with pytest.raises(ValueError):
+        decided_bracket([])
+    with pytest.raises(ValueError):
+        decided_bracket([(1.0, "1")])

@@ -92,3 +92,27 @@ def test_a_missing_strobe_is_not_taken_from_the_next_conversion():
     assert channel.code_at_end(rows, 1) == 100
     with pytest.raises(CodeError):
         channel.code_at_end(rows, 0)
+
+
+# ----------------------------------------------------------------------
+# Integration setting
+# ----------------------------------------------------------------------
+
+CONTEXT = {"vdd": 1.2, "header": "corner.spice", "netlist": "cells.spice"}
+
+
+def control_block(text):
+    return text[text.index(".control"):text.index(".endc")]
+
+
+def test_held_input_decks_raise_xtrtol_before_the_run():
+    text = channel.deck(CONTEXT, 0.1, 20e-9)
+    assert ".option method=gear reltol=1e-3" in text
+    block = control_block(text)
+    assert block.index("set xtrtol=7") < block.index("run")
+
+
+def test_edge_decks_keep_trtol_at_one():
+    text = channel.deck(CONTEXT, 0.1, 20e-9, integration=channel.EDGES)
+    assert ".option method=gear reltol=1e-3" in text
+    assert "xtrtol" not in text
