@@ -293,12 +293,12 @@ Row                     Limit            Worst figure                 Corner    
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 conversion_typical      max 2 LSB        1 LSB                        tt             1 LSB           after        schematic, extracted CDAC           CI    met
 conversion              max 2 LSB        1 LSB                        every corner   1 LSB           after        schematic, extracted CDAC           CI    met
-flash_offset_sigma      max 8 mV         7.52 mV                      ss_cold        0.48 mV         before       schematic                           CI    met
-flash_in_range          max 100 %        37.8 %                       ss_cold        62.2 %          before       schematic                           CI    met
+flash_offset_sigma      max 8 mV         7.87 mV                      ss_cold        0.13 mV         before       schematic                           CI    met
+flash_in_range          max 100 %        45.97 %                      ss_cold        54.03 %         before       schematic                           CI    met
 sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
 cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
-tester_threshold        max 3 mV         more than 6 mV               ss_hot         below -3 mV     before       schematic, extracted CDAC           CI    open, 0.28 mV at tt, 1.59 mV at ss_cold, 0.84 mV at ff_hot
-analog_power            max 1000 uW      765.4 uW                     tt             234.6 uW                     schematic, extracted CDAC           CI    met
+tester_threshold        max 3 mV         more than 4 mV               ss_hot         below -1 mV     before       schematic, extracted CDAC           CI    open, 0.125 mV at tt, 1.625 mV at ss_cold, 0.375 mV at ff_hot
+analog_power            max 1000 uW      765.7 uW                     tt             234.3 uW                     schematic, extracted CDAC           CI    met
 model_sndr              min 54 dB        55.91 dB                     ff_hot         1.91 dB         after        model                               CI    met
 model_sndr_stretch      min 56 dB        55.91 dB                     ff_hot         -0.09 dB        after        model                               CI    missed at ff_hot, gates nothing
 model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
@@ -312,7 +312,7 @@ flash_overstress        max 0 V          0.10 V beyond VDD            ss_cold   
 flash_top_plate         min -0.3 V       -0.28 V                      ss_cold        0.02 V                       schematic                           CI    met
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 
-Every figure comes from the CI run of e493202 (``.ci/run`` on a fresh
+Every figure comes from the CI run of b35b04e (``.ci/run`` on a fresh
 clone). The channel benches simulate the schematic with the extracted CDAC
 array. The first cdac_settling row is the channel's, and the second
 belongs to the drawn array's own configuration. Both simulate the
@@ -356,7 +356,8 @@ the ladder taps, the sign and flash thresholds and delays, the SAR
 comparator's offset, delay and .noise estimate, and the settling of the
 flash and SAR steps. Clock jitter is an assumption of 1 ps rms. The table
 gives the SNDR of a 4096-point coherent record (2031 cycles, 12.396 MHz)
-at each corner (CI run of e493202).
+at each corner (CI run of b35b04e; the same figures as in the CI run of
+e493202).
 
 ==========  =========  =========  ===================
 Corner      SNDR (dB)  THD (dB)   Stretch (56 dB)
@@ -469,9 +470,9 @@ Figure                            Value         Run
 ================================  ============  ============================
 CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
 CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
-route violations                  0             CI run of e493202
-worst setup slack, slow and fast  0.056 ns      CI run of e493202
-worst hold slack, slow and fast   0.123 ns      CI run of e493202
+route violations                  0             CI run of b35b04e
+worst setup slack, slow and fast  0.056 ns      CI run of b35b04e
+worst hold slack, slow and fast   0.123 ns      CI run of b35b04e
 CLK rise to TRACK, slow corner    1.22 ns       flow bench, design notes 7.7
 ================================  ============  ============================
 
@@ -546,9 +547,10 @@ The table gives every entry of ``signoff/pending`` in plain words.
 ========================  ============================================================================================
 Entry                     What is not verified
 ========================  ============================================================================================
-tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 0.28 mV at
-                          tt, 1.59 mV at ss_cold and 0.84 mV at ff_hot, but lies more than 6 mV above it at ss_hot,
-                          outside the bench's bracket.
+tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 0.125 mV at
+                          tt, 1.625 mV at ss_cold and 0.375 mV at ff_hot, but lies more than 4 mV above it at ss_hot,
+                          outside the bench's bracket. The tt and ff_hot figures are 0.25 to 0.5 mV below those of the
+                          reference integration setting.
 flash_overstress          At full scale a gate of an unselected flash set sees up to 0.10 V beyond VDD, of which the
                           bench's own drivers put 0.05 to 0.09 V on the control gates.
 boot_rail_load            The seven flash comparators' input-gate RCs load the bootstrap rails, and their effect on the
@@ -560,6 +562,6 @@ model_flash_offsets       The model gives every flash comparator comparator 4's 
                           settling (1.5 to 8.4 mV below nominal).
 decision_deadlines        The flash decisions have no deadline or default. A flash decision after the THERM read still
                           switches its capacitor, and the flash hold latches are not exclusive.
-ci_time                   CI took 6713 s against its 30-minute aim, mostly in the conversion, flash_mc and threshold
-                          benches.
+ci_time                   CI took 4601 s against its 45-minute budget and 30-minute aim, mostly in flash_mc (239 CPU
+                          minutes) and in the threshold bench's serial chain, which starts after the last flash_mc sample.
 ========================  ============================================================================================

@@ -586,7 +586,114 @@ simulations at the corner named.
    the threshold bench's own ``tester_decision`` with the reference
    setting, at the inputs named below.
 
-@@VALIDATION@@
+   Gear at reltol 1e-3 with xtrtol 7 kept every code and every plate.
+   The table gives the codes of both settings, which are the same, the
+   largest change of the plate difference before a comparison, and the
+   simulator CPU of the conversion bench with the model's block runs.
+   Both settings ran with 15 to 25 simulations on the 8 cores.
+
+   ========  =======================================  ==============  ================
+   Corner    Codes, both settings                     Plate change    CPU (s), ref/new
+   ========  =======================================  ==============  ================
+   tt        507 516 540 548 284 292 923 931          16.0 uV         4486 / 1469
+   ss_hot    507 516 540 548 284 292 923 931          17.2 uV         4003 / 1271
+   ss_cold   507 516 540 547 284 292 923 931          22.1 uV         4448 / 1349
+   ff_hot    507 516 540 547 284 292 923 931          4.3 uV          4038 / 1367
+   ========  =======================================  ==============  ================
+
+   The inputs are sign-4.3, sign+4.3, +T1-4.3, +T1+4.3, -T4-4.3,
+   -T4+4.3, +T7-4.3 and +T7+4.3 in that order. The largest plate change,
+   22.1 uV, is 0.013 LSB. At ss_cold ``make sign_deadline`` gave codes
+   511 for all four of its conversions in both settings, and the held
+   latch took the positive default 540 to 549 ps after the fall of sclk
+   in each, at 719 against 2406 s of CPU. The raw decisions moved by up
+   to 117 ps, all after the fall. ``make sar_deadline`` gave code 576
+   with the R decision 52 ps before the fall and code 575 with the
+   default 50 ps after it in both, at 471 against 1375 s, but the R
+   decision itself came 738.6 ps after the clock against 776.1 ps.
+
+   The same setting moved the gated phase edges. In the tester-mode run
+   that gives the direct bench its edges, prepare rose 8 to 22 ps and
+   track fell 4 to 11 ps later than in the reference, so the direct
+   threshold fell by 0.12 mV (tt, ff_hot), 0.47 mV (ss_cold) and
+   0.59 mV (ss_hot), and the tester-mode threshold by 0.2 to 0.6 mV. One
+   short channel transient at ss_cold (the first conversion of a
+   tester-mode run at the nominal threshold) gave the largest edge
+   change below for each setting.
+
+   ==================================  ===================
+   Setting                             Largest edge change
+   ==================================  ===================
+   gear, reltol 1e-3, xtrtol 7         22.5 ps (prepare)
+   gear, reltol 1e-3                   3.8 ps
+   gear, reltol 1e-4, xtrtol 7         3.1 ps
+   trapezoidal, reltol 1e-3, xtrtol 7  14.9 ps
+   ==================================  ===================
+
+   The held-input decks (conversion and the deadline targets) therefore
+   run gear at reltol 1e-3 with xtrtol 7, and the tester-mode decks of
+   ``threshold`` gear at reltol 1e-3 with trtol left at 1. The table
+   gives the tester-mode threshold of each setting and the interval in
+   which the reference's lies, from its decisions at the inputs of both
+   searches and a few more.
+
+   ========  ==============  ============================  ============================  ==========  ==========
+   Corner    Reference       xtrtol 7                      trtol 1                       Direct      Direct,
+             (mV)            (mV)                          (mV)                          reference   trtol 1
+   ========  ==============  ============================  ============================  ==========  ==========
+   tt        392.54..392.67  392.043                       392.410                       392.285     392.285
+   ss_cold   389.13..389.23  388.754                       389.106                       387.598     387.480
+   ff_hot    392.20..392.37  391.996                       392.613                       392.988     392.988
+   ss_hot    above 388.44    above 385.86 (bracket end)    above 386.32 (bracket end)    382.441     382.324
+   ========  ==============  ============================  ============================  ==========  ==========
+
+   With trtol left at 1 the direct threshold is that of the reference at
+   tt and ff_hot and one step of its search (0.117 mV) lower at ss_cold
+   and ss_hot. The tester-mode search made the reference's decisions at
+   ss_cold and ss_hot, but at tt it decided 1 at 392.535 mV where the
+   reference decides 0, and at ff_hot 0 at 392.488 mV where the
+   reference decides 1. Its figure is therefore one step (0.25 mV) below
+   the reference's search at tt and one or two steps above it at ff_hot,
+   and the row's figure moves with it (0.125 against 0.375 mV at tt,
+   0.375 against 0.625 or 0.875 mV at ff_hot). That misses the 0.2 mV
+   that the validation allows, at both corners. The reference setting
+   would cost about twice the CPU of the tester-mode runs (about 60 CPU
+   minutes more over the four corners), which the CI time cannot carry
+   (section 5.5), so the tester-mode decks keep gear at reltol 1e-3 and
+   the miss is listed with ``tester_threshold`` in ``signoff/pending``.
+
+5.5 CI time
+   In the CI run of b35b04e (``.ci/run`` on a fresh clone with an empty
+   HOME, 8 cores) the benches printed the simulator CPU below, against
+   the budget of the architecture (CPU minutes as printed under full
+   load).
+
+   ================================  ==============  ======  ===========================
+   Bench                             CPU (minutes)   Budget  Runs
+   ================================  ==============  ======  ===========================
+   conversion, four corners          93              110     two transients a corner
+   threshold, four corners           97              50      edges, eight direct, five or six tester
+   flash_mc, 30 samples              239             100     eight a sample, one session
+   model_sndr, four corners          10              40      block runs and the tone; its fault as much again
+   ================================  ==============  ======  ===========================
+
+   ``signoff run`` dispatches the benches in the order of the rows of the
+   limits file, eight jobs at a time. The four conversions and the first
+   flash_mc samples started first, the last flash_mc sample about 40
+   minutes into the run, and the threshold bench, whose row comes after
+   those, only then. Its serial chain (a tester-mode run for the edges,
+   eight direct runs and five or six tester-mode runs) took about
+   28 minutes more, and with the planted faults after it the run took
+   77 minutes (4601 s).
+   Even with the best order the run cannot end before its CPU over 8
+   cores, about 58 minutes, and flash_mc alone takes 2.4 times its
+   budget. Three attempts at the mismatch bench are recorded in section
+   4.5: the interpolated search (not taken), the larger maximum step (not
+   taken) and the bisection started on the middle half with one session
+   a sample (taken, 17 % less CPU for the 30 samples than before, with the channel's
+   edges added). The remaining ways are fewer MOS in the flash deck (the
+   control logic of the flash comparators) and a threshold chain short
+   enough to start last.
 
 6. CDAC layout
 ==============

@@ -106,11 +106,13 @@ as they are. The crossings are given below.
      - -20
      - typical
 
-The table below gives the figures of one run of each bench. The sampler
-and settling benches ran with the extracted CDAC array, the others are
-schematic simulations. The limits are those of the specification and of
-the budgets in the architecture (sampler HD3 below -65 dBc and a Ron x C
-spread under 29 ps, SAR decision within 0.7 ns).
+The table below gives the figures of one run of each bench on the
+present circuits (``make crossed``, repeated for ``cdac_settle`` at four
+crossings whose first runs hit the 30-minute limit of a deck on a loaded
+machine). The sampler and settling benches ran with the extracted CDAC
+array, the others are schematic simulations. The limits are those of the
+specification and of the budgets in the architecture (sampler HD3 below
+-65 dBc and a Ron x C spread under 29 ps, SAR decision within 0.7 ns).
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +135,8 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 175.8
      - 0.600
      - 0
-     - 0.159
-     - -0.342
+     - 0.103
+     - -0.259
    * - ff_hot_lowvdd_slowrc
      - 5.56
      - -76.5
@@ -143,8 +145,8 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 188.4
      - 0.334
      - 0
-     - 0.149
-     - -0.275
+     - 0.082
+     - -0.172
    * - ff_cold_highvdd
      - 2.33
      - -84.7
@@ -153,8 +155,8 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 197.3
      - 0.205
      - 0
-     - 0.193
-     - -0.317
+     - 0.102
+     - -0.238
    * - ss_hot_highvdd
      - 2.06
      - -85.6
@@ -163,8 +165,8 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 189.9
      - 0.319
      - 0
-     - 0.213
-     - -0.330
+     - 0.093
+     - -0.267
    * - sf_cold
      - 4.09
      - -76.1
@@ -173,8 +175,8 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 182.7
      - 0.443
      - 0
-     - 0.167
-     - -0.353
+     - 0.094
+     - -0.224
    * - fs_cold
      - 2.80
      - -80.0
@@ -183,19 +185,21 @@ spread under 29 ps, SAR decision within 0.7 ns).
      - 179.2
      - 0.474
      - 0
-     - 0.154
-     - -0.322
+     - 0.091
+     - -0.253
 
 The sampling network, the CDAC with its drivers and the SAR comparator
-work and meet their limits at every crossing; the settling limit of
-2.5 ns is stated at ss_hot and is met here too. The flash comparators
-convert correctly in ``flash_stress`` (comparator 7 decides high in both
-conversions) but miss the project rows ``flash_overstress`` (0 V beyond
-VDD) and ``flash_top_plate`` (-0.3 V) at every crossing, as they do at
-the locked corners. Both rows stand open in ``signoff/pending`` with
-these figures. The whole channel (clock gating included) was not run at
-the crossings, because one transient of four conversions costs about
-30 CPU minutes.
+work and meet their limits at every crossing, with the same figures as
+before the flash and clock-gating changes; the settling limit of 2.5 ns
+is stated at ss_hot and is met here too. The flash comparators convert
+correctly in ``flash_stress`` (comparator 7 decides high in both
+conversions) and meet ``flash_top_plate`` at every crossing, but miss the
+project row ``flash_overstress`` (0 V beyond VDD) by 0.082 to 0.103 V, as
+they do at the locked corners. That row stands open in
+``signoff/pending``. The whole channel (clock gating included) was not
+run at the crossings, because one transient of four conversions costs
+about 10 CPU minutes even at the channel's present integration setting.
+
 
 3. SAR decision deadline (``make sar_deadline``)
 ================================================

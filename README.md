@@ -28,7 +28,7 @@ netlist.
 
 The table follows the datasheet (`doc/datasheet.rst`, section 6) and gives
 each row of the specification with its worst figure from one run of
-`.ci/run` on a fresh clone of commit e493202 (the run of section 2.2).
+`.ci/run` on a fresh clone of commit b35b04e (the run of section 2.2).
 Rows that name the extracted CDAC simulate the array's extracted netlist
 (capacitance only) inside the channel; every other block is a schematic
 with junction areas and estimated wire loads. Errors are after correction
@@ -38,12 +38,12 @@ unless the row says otherwise.
 |---|---|---|---|---|
 | conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
 | conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) | schematic, extracted CDAC | met |
-| analog_power at tt | 1000 uW | 765.4 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
-| flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.52 mV | schematic | met |
-| flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 37.8 % | schematic | met |
+| analog_power at tt | 1000 uW | 765.7 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
+| flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.87 mV, fired on the channel's edges | schematic | met |
+| flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 45.97 % | schematic | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
-| tester_threshold, comparator 4, against the direct bench | 3 mV | 0.28 mV at tt, 1.59 mV at ss_cold, 0.84 mV at ff_hot, no figure at ss_hot (more than 6 mV, outside the bench's bracket) | schematic, extracted CDAC | open |
+| tester_threshold, comparator 4, against the direct bench | 3 mV | 0.125 mV at tt, 1.625 mV at ss_cold, 0.375 mV at ff_hot, no figure at ss_hot (THERM[4] still 0 at 4 mV above the direct threshold, the end of the bench's bracket) | schematic, extracted CDAC | open |
 | model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.91 (ff_hot) to 56.58 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
 | model_sndr_stretch (gates nothing) | 56 dB | 55.91 dB at ff_hot | model | missed at ff_hot |
 | model_agreement: worst code difference, eight held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
@@ -55,12 +55,17 @@ unless the row says otherwise.
 
 Rows marked open stand in `signoff/pending` with their reason, together
 with the parts that are not done yet: the deadlines and defaults of the
-flash decisions, the flash timing at ss_cold, the channel's edges and
-tap settling in flash_mc, the model's flash offsets and the CI time. The comparator noise is an estimate from .noise,
-because ngspice has no periodic noise analysis. The planted faults were
-all caught in the same run: driver_long_pmos (cdac_settling 6.46 ns),
-boost_source_on_ground (model_sndr 35.64 dB at ss_cold), red_interval_bound
-(one logic_bench failure) and s_track_slice (LVS of the array).
+flash decisions, the flash timing at ss_cold, the bootstrap rails' flash
+load, the model's flash offsets and the CI time. The comparator noise is
+an estimate from .noise, because ngspice has no periodic noise analysis.
+The planted faults were all caught in the same run: driver_long_pmos (cdac_settling 6.46 ns), boost_source_on_ground (model_sndr 35.64 dB at ss_cold), red_interval_bound (one logic_bench failure) and s_track_slice (LVS of the array).
+
+flash_mc now fires its comparators on the edges of a block run of the
+clock gating and the sign detector, so the ladder taps still settle when
+the flash fires, as in the channel. Every flash threshold moved towards
+zero by 1.2 to 7.3 mV (design notes, section 4.5), and flash_offset_sigma
+rose from 7.52 mV (CI run of e493202, the bench's own edges) to 7.87 mV,
+0.13 mV inside its limit.
 
 The channel has no feedback amplifier and no self-biased block: the SAR
 preamplifier mirrors the 10 uA of IBIAS. No stability or start-up row
@@ -109,29 +114,32 @@ them, so the comparator sees about 0.73 of the sampled signal at ss_hot
 
 ### 2.2 CPU time
 
-The table gives the CPU time of each bench at tt from the CI run of
-e493202, against the budget of the plan. The command benches print their
-simulator CPU; for the others the wall time of the run is given. One run
-of the conversion bench is two transients of four back-to-back
-conversions and the model's block runs on the same inputs.
+The table gives the simulator CPU that each bench printed in the CI run
+of b35b04e, against the budget of the architecture (section 7, CPU
+minutes as printed under full load). One run of the conversion bench is
+two transients of four back-to-back conversions and the model's block
+runs on the same inputs. The channel transients run gear at reltol 1e-3,
+with xtrtol 7 for the held inputs (design notes, section 5.4).
 
-| Bench | CPU at tt | Budget | Note |
+| Bench | CPU | Budget | Note |
 |---|---|---|---|
-| conversion | 4752 s | about 1200 s (80 CPU minutes over four corners), plus the model's block runs | 4145 to 4719 s at the other corners; misses its budget |
-| threshold | 3605 s | about 375 s (25 CPU minutes over four corners) | 3238 to 3455 (ss_hot stopped at the bracket end) s at the other corners: one tester-mode transient for the edges, eight direct runs, then nine tester-mode transients in three rounds of three side by side (the serial search's six decisions and both possible next ones); misses its budget |
-| flash_mc | 477 to 637 s a sample, 17208 s for 30 samples | 60 CPU minutes for 30 samples | at ss_cold only, on the bootstrap block with 6 ns of track (design notes, section 4.4); misses its budget |
-| model_sndr | 136 s | with the logic bench, the flow and their faults: 40 CPU minutes | 126 to 149 s at the other corners, 115 to 138 s of it in block runs; its planted fault reruns it at every corner |
-| flow | 185 s | (in the 40 above) | two cores |
-| logic_bench | 1.6 s | (in the 40 above) | one Icarus run of 300 steps |
-| cdac configuration | 103 s for the settling bench, 10 s for its fault, 10 s for DRC | 25 CPU minutes with cdac_settle and its fault | `signoff run signoff/cdac.toml` |
-| faults of the channel configuration | 176 s (wall) | | the three planted faults, run after the rows |
+| conversion, four corners | 5574 s (93 min): 1288 to 1481 s a corner | 110 min | within its budget; 4003 to 4486 s a corner at gear, reltol 1e-4 |
+| threshold, four corners | 5801 s (97 min): 1421 to 1498 s a corner | 50 min | one tester-mode transient for the edges, eight direct runs, then a serial search of five steps in 4 mV either side of the direct threshold; misses its budget |
+| flash_mc, 30 samples at ss_cold | 14356 s (239 min): 448 to 502 s a sample | 100 min | eight runs a sample in one ngspice session, on the channel's edges (design notes, section 4.5); misses its budget |
+| model_sndr, four corners | 624 s: 150 to 160 s a corner, 134 to 144 s of it in block runs | 40 min with its fault, the logic bench, the flow and the other faults | its planted fault reruns it at every corner |
+| flow | 217 s | (in the 40 above) | two cores |
+| logic_bench | 1.9 s | (in the 40 above) | one Icarus run |
+| cdac configuration | 148 s for its rows, 12 s of DRC, 8 s for its fault (wall) | 10 min | `signoff run signoff/cdac.toml` |
 
-A whole CI run (`.ci/run` on a fresh clone of e493202 with an empty HOME)
-took 6713 s (112 minutes) of wall time on the 8-core machine, against the
-30-minute aim. The conversion bench misses its budget after three
-recorded attempts (design notes, section 5.4), the threshold and
-flash_mc benches miss their own, and CI misses its aim with them. This
-stands in `signoff/pending` as `ci_time`.
+A whole CI run (`.ci/run` on a fresh clone of b35b04e with an empty HOME)
+took 4601 s (77 minutes) of wall time on the 8-core machine,
+against the 45-minute budget and the 30-minute aim. Every bench but the
+threshold chain had finished 56 minutes into the run. `signoff run`
+starts the benches in the order of the rows, so the threshold bench, a
+serial chain of about 28 minutes, started only after the last flash_mc
+sample, 45 minutes in (design notes, section 5.5). flash_mc and threshold
+miss their budgets, and CI its budget and aim with them. This stands in
+`signoff/pending` as `ci_time`.
 
 The plot below shows the top-plate difference through the conversion of
 +4.3 LSB at tt (schematic with the extracted CDAC, drawn by
