@@ -62,6 +62,34 @@ SAVED = ("v(vdd)", "i(vdd_src)", "v(vrefp_ideal)", "i(vvrefp_src)", "v(vcm_ideal
          "i(vvcm_src)", "v(ladp_ideal)", "i(vladp_src)", "v(ibias)", "v(xcore.sclk)")
 SAVED += tuple(f"v(xcore.ready{j})" for j in range(1, 8))
 
+# The controller's load on each core output (SIGN, THERM, CMP_*). The
+# routed controller puts 1.4 to 5.7 fF of cell inputs and up to 13.6 fF
+# of its own wiring on such a port (make flow, slow corner), and about
+# 200 um of wire from the core adds 34.6 fF. One sg13g2_inv_1 and 50 fF
+# stand in for that (datasheet, section 3.1).
+LOAD_CELL = "sg13g2_inv_1"
+LOAD_WIRE = "50f"
+
+
+def stdcell_netlist():
+    """The kit's SPICE netlist of its standard cells."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.SpiceError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise spice.SpiceError(f"no standard-cell netlist at {path}")
+    return path
+
+
+def controller_load_lines():
+    lines = [f".include {stdcell_netlist()}"]
+    for pin in FROM_CORE:
+        lines += [f"xload_{pin} load_{pin} {pin} vdd 0 {LOAD_CELL}",
+                  f"cload_{pin} {pin} 0 {LOAD_WIRE}"]
+    return lines
+
+
 # references, each through its own 10 Ohm from an ideal source
 REFERENCES = (("vrefp", "vrefp"), ("vrefn", "0"), ("vcm", "vcm"),
               ("ladp", "vrefp"), ("ladn", "0"))
@@ -152,6 +180,9 @@ def deck(context, vin_v, stop_s, test=False, probes="", title="channel", saves=(
         "+ " + " ".join(TO_CORE),
         "+ " + " ".join(FROM_CORE),
         "+ vdd 0 logfoldsar_core",
+        "",
+        "* the controller's inputs and their wiring on every core output",
+        *controller_load_lines(),
         "",
         "* controller: its inputs through bridges of 0.15 ns and its outputs",
         "* with 0.1 ns ramps. DAC_EN and DAC_UP are held 0.7 ns longer and the",

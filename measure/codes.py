@@ -44,11 +44,18 @@ def worst_error(errors):
     return max(errors, key=abs)
 
 
+# Near the sign threshold the SAR's R decision lies at the sign threshold
+# too, so these inputs also show whether the flash step has settled at R.
+HELD_SIDES_LSB = (("sign", (-4.3, 4.3)), ("+T1", (-4.3, 4.3)), ("-T4", (-4.3, 4.3)),
+                  ("+T7", (-4.3, 4.3)), ("sign", (-2.5, 2.5, -3.5, 3.5)))
+
+
 def held_inputs():
-    """Eight held inputs, 4.3 LSB either side of sign, +T1, -T4 and +T7."""
+    """Held inputs 4.3 LSB either side of sign, +T1, -T4 and +T7, and 2.5
+    and 3.5 LSB either side of the sign threshold."""
     inputs = []
-    for name in ("sign", "+T1", "-T4", "+T7"):
-        for side in (-4.3, 4.3):
+    for name, sides in HELD_SIDES_LSB:
+        for side in sides:
             inputs.append((f"{name}{side:+.1f}", (THRESHOLDS_LSB[name] + side) * LSB))
     return inputs
 

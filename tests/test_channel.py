@@ -116,3 +116,26 @@ def test_edge_decks_keep_trtol_at_one():
     text = channel.deck(CONTEXT, 0.1, 20e-9, integration=channel.EDGES)
     assert ".option method=gear reltol=1e-3" in text
     assert "xtrtol" not in text
+
+
+# ----------------------------------------------------------------------
+# Controller load
+# ----------------------------------------------------------------------
+
+def test_every_core_output_carries_the_controller_load():
+    text = channel.deck(CONTEXT, 0.1, 20e-9)
+    loads = re.findall(r"^xload_(\w+) load_\1 (\w+) vdd 0 sg13g2_inv_1$", text, re.MULTILINE)
+    assert sorted(pin for pin, _ in loads) == sorted(channel.FROM_CORE)
+    assert all(pin == net for pin, net in loads)
+    for pin in channel.FROM_CORE:
+        assert f"cload_{pin} {pin} 0 50f" in text
+    assert "sg13g2_stdcell.spice" in text
+
+
+def test_controller_load_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(channel.spice.SpiceError):
+        channel.deck(CONTEXT, 0.1, 20e-9)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(channel.spice.SpiceError):
+        channel.deck(CONTEXT, 0.1, 20e-9)

@@ -51,7 +51,9 @@ def test_worst_error_refuses_empty():
 
 def test_held_inputs():
     inputs = dict(codes.held_inputs())
-    assert len(inputs) == 8
+    assert len(inputs) == 12
+    assert inputs["sign-2.5"] == pytest.approx(-2.5 * codes.LSB)
+    assert inputs["sign+3.5"] == pytest.approx(3.5 * codes.LSB)
     assert inputs["sign+4.3"] == pytest.approx(4.3 * codes.LSB)
     assert inputs["-T4-4.3"] == pytest.approx(-(224 + 4.3) * codes.LSB)
     assert inputs["+T7+4.3"] == pytest.approx((416 + 4.3) * codes.LSB)

@@ -31,7 +31,7 @@ def test_held_inputs_convert_to_their_ideal_codes(tmp_path):
     inputs = [vin for _, vin in codes.held_inputs()]
     found = model.held_codes(IDEAL, inputs, tmp_path)
     assert found == [codes.ideal_code(vin) for vin in inputs]
-    assert found == [507, 516, 539, 548, 283, 292, 923, 932]
+    assert found == [507, 516, 539, 548, 283, 292, 923, 932, 509, 514, 508, 515]
 
 
 def test_ends_of_the_range(tmp_path):
