@@ -64,9 +64,8 @@ SWITCH_GATES = (
 INVERTER_GATES = (
     ("prep",       28.0, 28.0, 0.13, "prep and hold gates of 7 flash comparators"),
     ("prep",        2.1,  2.1, 0.26, "prep delay inverters of 7 flash comparators"),
-    ("sel_h",      19.0, 16.5, 0.13, "7 sel inverters and the S driver's up input"),
-    ("sel_l",      19.0, 16.5, 0.13, "7 sel inverters and the S driver's up input"),
-    ("sel_ready",  16.0, 12.0, 0.13, "en inputs of both S drivers"),
+    ("sel_h",      20.0, 17.0, 0.13, "7 sel inverters, the S driver's up input and the SIGN buffer"),
+    ("sel_l",      20.0, 17.0, 0.13, "7 sel inverters, the S driver's up input and its balance"),
 )
 
 

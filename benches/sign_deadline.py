@@ -26,7 +26,7 @@ CYCLES_PER_CONVERSION = round(channel.CONVERSION / channel.PERIOD)
 FLASH_CYCLE = round((channel.START - channel.FIRST_EDGE) / channel.PERIOD) + 2
 
 HELD = ("v(xcore.sclk)", "v(xcore.xflash.sign_raw)", "v(xcore.xflash.sign_raw_b)",
-        "v(sign)", "v(xcore.sign_b)")
+        "v(xcore.sel_h)", "v(xcore.sel_l)")
 
 
 # ----------------------------------------------------------------------

@@ -84,21 +84,22 @@ XSN_D   vinn n_d   boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 
 * bottom-plate drivers, Ron x C near 120 ps at ss_hot. S and U never take
 * VCM, so they have the plate driver without the VCM leg and its pump.
-XDP_S  p_s  sign_ready sign   vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
-XDN_S  n_s  sign_ready sign_b vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
-XDP_U1 p_u1 ready1     therm1 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+* S takes the held sign and moves with the first flash decision (s_en).
+XDP_S  p_s  s_en       sel_h  vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDN_S  n_s  s_en       sel_l  vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDP_U1 p_u1 ready1     u1     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U1 n_u1 ready1     outb1  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U2 p_u2 ready2     therm2 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U2 p_u2 ready2     u2     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U2 n_u2 ready2     outb2  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U3 p_u3 ready3     therm3 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U3 p_u3 ready3     u3     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U3 n_u3 ready3     outb3  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U4 p_u4 ready4     therm4 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U4 p_u4 ready4     u4     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U4 n_u4 ready4     outb4  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U5 p_u5 ready5     therm5 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U5 p_u5 ready5     u5     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U5 n_u5 ready5     outb5  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U6 p_u6 ready6     therm6 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U6 p_u6 ready6     u6     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U6 n_u6 ready6     outb6  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U7 p_u7 ready7     therm7 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U7 p_u7 ready7     u7     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDN_U7 n_u7 ready7     outb7  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDP_R  p_r  en5 up5  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
 XDN_R  n_r  en5 upb5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
@@ -118,11 +119,17 @@ XDN_D  n_d  VSS VSS  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.1
 * ===========================================================================
 * Folding flash
 * ===========================================================================
+* sign_ready (the held sign's ready) stays inside: S waits for the flash.
 XFLASH vinp vinn boot_p boot_n trk_b trk_e prep sclk
 + t3 t5 t7 t8 t9 t11 t13 t15 t16 t17 t19 t21 t23 t25 t27 t29
-+ sign sign_b sign_ready therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ sel_h sel_l sign_ready u1 u2 u3 u4 u5 u6 u7
 + outb1 outb2 outb3 outb4 outb5 outb6 outb7 ready1 ready2 ready3 ready4 ready5 ready6 ready7
 + VDD VSS folding_flash
+
+* S enable, and buffers from the hold latches to SIGN and THERM[7:1]
+XFOUT sel_h sel_l ready1 ready2 ready3 ready4 ready5 ready6 ready7
++ u1 u2 u3 u4 u5 u6 u7 s_en sign therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ VDD VSS flash_outputs
 
 * ===========================================================================
 * SAR comparator

@@ -41,7 +41,7 @@ The features are listed below.
 * Tester mode that stops after the flash and shifts out the raw
   thermometer code and a redundancy-use flag (RED), so a production
   tester can find each flash threshold.
-* Analog power of 729.1 uW at tt (section 6).
+* Analog power of 808.9 uW at tt (section 6).
 
 2. Block diagram
 ================
@@ -72,6 +72,7 @@ cdac_driver       cdac_driver.sp       R..D bottom-plate driver to VREFP, VCM, V
 ladder            ladder.sp            32 rppd segments from LADP to LADN (3.2 kOhm)
 sign_comparator   sign_comparator.sp   sign detector with hold latch, drives SEL_H and SEL_L
 flash_comparator  flash_comparator.sp  two samplers, a latch for each reference set, shared hold latch
+flash_outputs     flash_outputs.sp     S enable at the first flash decision, buffers to SIGN and THERM[7:1]
 folding_flash     folding_flash.sp     sign detector and seven flash comparators on their ladder taps
 sar_comparator    sar_comparator.sp    PMOS-input preamplifier biased from IBIAS, double-tail latch
 clock_gate        clock_gate.sp        phase gating, non-overlap and control buffers
@@ -93,9 +94,9 @@ through 5 kOhm of rppd.
 
 The analog top level (``circuits/logfoldsar_core.sp``) has the pins below.
 
-========================  =========  ===========================================================================
+========================  =========  ==============================================================================================
 Pin                       Direction  Function
-========================  =========  ===========================================================================
+========================  =========  ==============================================================================================
 VINP, VINN                in         differential input, 0 to 0.9 V each about VCM
 VREFP, VREFN, VCM         in         CDAC references 0.9 V, 0 V and 0.45 V, each decoupled on chip by 14 pF
 LADP, LADN                in         ladder references 0.9 V and 0 V, on their own pins
@@ -103,10 +104,12 @@ IBIAS                     in         10 uA into the chip for the SAR preamplifie
 CLK                       in         250 MHz clock
 TRACK, FLASH, SAR         in         phases from the controller
 DAC_EN[5:0], DAC_UP[5:0]  in         R and B4..B0 drivers, from the controller's bit registers
-SIGN, THERM[7:1]          out        held flash decisions, valid from the rising edge at 12 ns to the next track
-CMP_P, CMP_N, CMP_READY   out        SAR comparator outputs (input above the DAC, below it, decided)
+SIGN, THERM[7:1]          out        held flash decisions, valid from the rising edge at 12 ns to the next track, buffered
+                                     from the hold latches; each drives up to one sg13g2_inv_1 input and 50 fF
+CMP_P, CMP_N, CMP_READY   out        SAR comparator outputs (input above the DAC, below it, decided); each drives up to one
+                                     sg13g2_inv_1 input and 50 fF
 VDD, VSS                  supply     1.2 V core supply and ground
-========================  =========  ===========================================================================
+========================  =========  ==============================================================================================
 
 3.2 Controller
 --------------
@@ -183,7 +186,9 @@ Time (ns)  Edge     Action
 6          falling  Track ends and the flash phase starts. The top switches open, then the input TGs.
 6 to 8              Prepare. The flash samplers move to both reference sets and every CDAC plate floats.
 8          rising   The sign detector fires. Its held decision (SEL_H or SEL_L) fires the seven comparators.
-8 to 12             The flash latches drive S and U, and the flash step settles.
+8 to 12             The flash latches drive each U capacitor, and S moves with the first flash decision.
+                    The flash step settles, except at 1.08 V on slow devices, where 0.7 mV (85 C) to 5.1 mV
+                    (-20 C) of it are left at R for inputs a few LSB from the sign threshold (section 10.3).
 10         falling  The flash phase ends and the SAR phase starts. R..D move to VCM.
 12         rising   The controller reads SIGN and THERM[7:1]. The SAR comparator makes decision R.
 14 to 34   falling  The cycle moves on to the next bit, and the bit just ended is frozen.
@@ -223,9 +228,13 @@ only while the clock is high, and an undecided sign is set positive at
 the fall, which the redundancy covers (design notes, section 3.12). An
 input of exactly 0 V converts to 511 at ss_cold and 512 at tt
 (``make sign_deadline``, run records, section 5). The flash decisions
-have no deadline yet and must have settled by the read at 12 ns. The sign to flash delay was 1.59 ns at tt and
-reached about 2.9 ns at ss_cold, against 1.1 ns in the timing budget
-(design notes, sections 5.4 and 3.10, schematic). The SAR comparator's R
+have no deadline yet and must have settled by the read at 12 ns. The
+sign detector drives SEL_H and SEL_L through inverters from its hold
+latch, and the S drivers are enabled by the first flash decision, so
+that S and the U capacitors move together (design notes, section 3.14).
+From the sign clock to the last flash decision the conversion bench
+measured 1.34 to 1.57 ns at tt and 2.29 to 2.89 ns at ss_cold, against
+1.1 ns in the timing budget (schematic with the extracted CDAC). The SAR comparator's R
 decision took 388.8 ps at tt and 774.5 ps at ss_cold, against 0.7 ns in
 the budget (``make sar_deadline``, run records, section 3).
 
@@ -298,7 +307,7 @@ flash_in_range          max 100 %        45.97 %                      ss_cold   
 sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
 cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
 tester_threshold        max 3 mV         more than 4 mV               ss_hot         below -1 mV     before       schematic, extracted CDAC           CI    open, 0.125 mV at tt, 1.625 mV at ss_cold, 0.375 mV at ff_hot
-analog_power            max 1000 uW      765.7 uW                     tt             234.3 uW                     schematic, extracted CDAC           CI    met
+analog_power            max 1000 uW      808.9 uW                     tt             191.1 uW                     schematic, extracted CDAC           CI    met
 model_sndr              min 54 dB        55.91 dB                     ff_hot         1.91 dB         after        model                               CI    met
 model_sndr_stretch      min 56 dB        55.91 dB                     ff_hot         -0.09 dB        after        model                               CI    missed at ff_hot, gates nothing
 model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
@@ -323,10 +332,16 @@ channel's replayed edges (design notes, section 4.2). The channel runs
 carry the routed controller's 0.9 ns from a comparator edge to DAC_EN and
 its 1.25 ns from CLK to the phases at the slow corner (section 9).
 The project's row flash_overstress is missed, and flash_top_plate is met.
+The conversion rows hold for twelve held inputs: 4.3 LSB from the sign,
++T1, -T4 and +T7 thresholds, and 2.5 and 3.5 LSB either side of the sign
+threshold, where the SAR's R decision lies at the sign threshold too.
+Those four inputs convert exactly at every corner, with one
+sg13g2_inv_1 and 50 fF on each core output.
 
-The analog power includes about 250 uW in the ladder. The first
-conversion after reset alone reads 740 to 745 uW at tt (design notes,
-section 4.3, CI run). The SAR preamplifier drew 176 uA at ss_cold to
+The analog power includes about 250 uW in the ladder and the charge of
+the controller's loads on the core outputs. The first
+conversion after reset in each transient reads 817 to 834 uW at tt, and
+the others 797 to 813 uW (design notes, section 4.3). The SAR preamplifier drew 176 uA at ss_cold to
 197 uA at ff_hot in the CI run, 18 times the 10 uA of IBIAS as designed.
 
 The plot shows the top-plate difference through the conversion of an
@@ -496,8 +511,10 @@ measurement code and the controller's own testbench in Icarus.
 =============  =======================================================================================  ==================================================
 Bench          What it checks                                                                           Rows
 =============  =======================================================================================  ==================================================
-conversion     whole channel with the controller in d_cosim, eight held inputs 4.3 LSB either side      conversion_typical, conversion, analog_power
-               of the sign, +T1, -T4 and +T7 thresholds, analog power, sign to flash delay
+conversion     whole channel with the controller in d_cosim, twelve held inputs: 4.3 LSB either side    conversion_typical, conversion, analog_power
+               of the sign, +T1, -T4 and +T7 thresholds, and 2.5 and 3.5 LSB either side of the sign
+               threshold; one sg13g2_inv_1 and 50 fF on each core output; analog power, sign to flash
+               delay
 threshold      comparator 4's positive threshold by a serial search in tester mode on the whole         tester_threshold
                channel, within 4 mV of the direct bench on the folding flash, to 0.25 mV
 flash_mc       ladder, sign detector, seven flash comparators and the SAR comparator on the edges of a  flash_offset_sigma, flash_in_range
@@ -555,8 +572,12 @@ flash_overstress          At full scale a gate of an unselected flash set sees u
                           bench's own drivers put 0.05 to 0.09 V on the control gates.
 boot_rail_load            The seven flash comparators' input-gate RCs load the bootstrap rails, and their effect on the
                           CDAC switches' tracking and on model_sndr is not measured.
-flash_timing              At ss_cold the sign and flash take about 2.9 ns from the sign clock against 1.1 ns in the
-                          budget. Conversions are still correct because the flash is read at 12 ns.
+flash_timing              At ss_cold the sign and flash take 2.3 to 2.9 ns from the sign clock against 1.1 ns in the
+                          budget. Every held input converts within 1 LSB at every corner, also 2.5 and 3.5 LSB from
+                          the sign threshold, but at ss_cold the flash step has not settled when R is decided at
+                          12 ns. For those inputs 3.2 to 5.1 mV of top-plate difference are left at R (0.7 to 1.0 mV
+                          at ss_hot), on the side of the right decision, because S now moves after most U
+                          capacitors.
 model_flash_offsets       The model gives every flash comparator comparator 4's systematic offset from the
                           comparator-alone bench, with no random comparator offsets and without the channel's tap
                           settling (1.5 to 8.4 mV below nominal).

@@ -320,6 +320,71 @@ simulations at the corner named.
    seven comparators' load on the CDAC switches was not measured. It is
    open in ``signoff/pending`` (``boot_rail_load``).
 
+3.14 S step ahead of the U steps near the sign threshold
+   Held inputs 2.5 and 3.5 LSB from the sign threshold converted 3 to
+   4 LSB off at ss_cold and at ss_hot (codes 511 and 512 for inputs whose
+   ideal codes are 514, 515, 509 and 508). The bench's inputs, 4.3 LSB
+   from each threshold, had passed with little margin. Near the sign
+   threshold the SAR's R decision lies at the sign threshold too, and no
+   step after R is redundant. S was driven as soon as the sign was held
+   (``sign_ready``), and the U capacitors only when their own comparators
+   had decided, 0.5 to 0.7 ns later. S and the U capacitors move in
+   opposite directions there, so the top-plate difference swung by about
+   290 mV toward the wrong side for that time. At ss_cold that swing
+   ended at 11.2 ns, and the SAR preamplifier still carried it at 12.13 ns
+   (106 mV at its output against about -13 mV for the settled residue),
+   so R was decided on the wrong side. With one ``sg13g2_inv_1`` and
+   30 fF on each core output, the last flash decision at ss_hot came
+   0.23 ns later as well, because SIGN and THERM were the hold latches'
+   own nodes.
+
+   Each run below is one transient of four conversions of the whole
+   channel at ss_cold (schematic with the extracted CDAC, the conversion
+   bench's deck with 30 fF on each core output), run outside signoff on
+   signoff's corner header. Inputs are in LSB from zero.
+
+   * First attempt: S enabled by the first flash decision (OR of the
+     seven readies) and buffers from the hold latches to SIGN and THERM.
+     The inputs of +-2.5 and +-3.5 LSB converted exactly at ss_cold and
+     at ss_hot. So did +-61.5 and +-66.5 LSB at ss_cold, where R's
+     threshold lies halfway between T1 and T2, as on the former
+     circuits. The S enable came 160 ps after the first ready, through a
+     4u NAND into both S drivers.
+   * Second attempt: the same with a 10u NAND. The S enable came 136 ps
+     after the first ready, and +-2.5, +61.5 and -66.5 LSB converted
+     exactly at ss_cold.
+   * Doubling the PMOS legs of the S and U drivers on top of that
+     (``wp`` 36u and 5.2u) put +61.5 LSB 3 LSB high and was not taken.
+   * Third attempt, taken: the sign detector's hold latch drives the
+     held nets through 12u/6u inverters (``SEL drivers`` in
+     ``circuits/sign_comparator.sp``). The held nets carry about 110 fF,
+     which the three series PMOS of the latch had charged slowly. The
+     flash decided 0.2 ns earlier at ss_cold, and +-2.5, +61.5 and
+     -66.5 LSB converted exactly. At +-445.5 and +-450.5 LSB, where R's
+     threshold lies halfway between T7 and full scale, -445.5 LSB
+     converted 1 LSB high at ss_cold, as it did on the former circuits.
+
+   S now moves after most of the U capacitors. Near the sign threshold
+   what is still missing of the S step at R moves the comparator input
+   toward the right decision, where the former order moved it toward the
+   wrong one. The step has not fully settled at R at ss_cold. For the
+   inputs 2.5 and 3.5 LSB from the sign threshold the top-plate
+   difference at R was still 3.2 to 5.1 mV from the value at tt, where
+   it has settled by 11 ns, and 0.7 to 1.0 mV at ss_hot (``conversion``,
+   ``signoff sim`` at each corner). The sign and flash take 2.3 to 2.9 ns
+   from the sign clock at ss_cold against 1.1 ns in the timing budget,
+   which stays open in ``signoff/pending`` (``flash_timing``). ``make
+   sign_deadline`` and ``make sar_deadline`` were not run on these
+   circuits, so their records belong to the former ones.
+
+   The conversion bench now converts these four inputs at every corner,
+   and every channel deck loads SIGN, THERM[7:1], CMP_P, CMP_N and
+   CMP_READY with one ``sg13g2_inv_1`` and 50 fF. The routed controller
+   puts 1.4 to 5.7 fF of cell inputs and up to 13.6 fF of its own wiring
+   on such a port (``make flow``, slow corner), and about 200 um of wire
+   from the core adds 34.6 fF. The model moves S with the first flash
+   decision too.
+
 4. Channel benches
 ==================
 

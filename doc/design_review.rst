@@ -14,7 +14,8 @@ ordinary operation, once for limits and mode changes and once for the
 budgets. The table below lists every finding with its failing case, its
 severity, the fix taken into the plan and the test or run that covers it.
 A second reading of the plan added R1 to R3, a review of the first
-channel added V1 to V7, and a third reading added H1. Where the covering test is
+channel added V1 to V7, a conversion fault near the sign threshold
+added V8, and a third reading added H1. Where the covering test is
 not built yet, the finding stands in ``signoff/pending`` under the key
 given.
 
@@ -252,6 +253,12 @@ given.
      - ``sar_noise`` at every corner, which also prints the mirror's
        current (``preamp_current_ua``); ``make sampler`` now covers
        ff_hot (``doc/records.rst``).
+   * - V8
+     - ss_cold, +2.5 LSB: S steps 0.6 ns before the U capacitors, and
+       R is decided on that swing (511 for 514).
+     - blocks the specification
+     - S moves with the first flash decision; buffered SEL and pins.
+     - ``conversion`` at +-2.5 and +-3.5 LSB.
    * - H1
      - The CPU budget of 240 minutes lay below the floor of the measured
        levers: with the best setting the conversion bench alone needs

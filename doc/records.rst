@@ -213,6 +213,8 @@ at tt the decision time stops growing at about 530 ps even at 0.1 uV, so
 the clock is moved rather than the input. The table gives one run at each
 corner on the schematic CDAC array, with a controller that still had a
 deadline register on the L bit, which drove nothing and was then removed.
+It was not repeated with the controller's load on CMP_P, CMP_N and
+CMP_READY (design notes, section 3.14).
 
 .. list-table::
    :header-rows: 1
@@ -429,14 +431,13 @@ The INL steps by about 0.5 LSB every 64 codes, at each transition of R.
 4.3 Model against transistors
 -----------------------------
 
-The conversion bench converts its eight held inputs on the model too,
+The conversion bench converts its twelve held inputs on the model too,
 without kT/C, comparator noise, jitter or unit mismatch, which the
 transistor transient does not have. The table gives one run of
 ``signoff sim signoff/logfoldsar.toml conversion --corner tt`` (schematic
-with the extracted CDAC), 4314 s of simulator CPU with the model's block
-runs. Its model part ran with the settling run of an earlier revision,
-whose R..D moved to VCM without an edge of ``dac_mid``. The model's codes
-at tt were the same with the present one.
+with the extracted CDAC, S moving with the first flash decision, one
+``sg13g2_inv_1`` and 50 fF on each core output), 2187 s of simulator CPU
+with the model's block runs.
 
 .. list-table::
    :header-rows: 1
@@ -477,8 +478,26 @@ at tt were the same with the present one.
      - 932
      - 931
      - 931
+   * - sign-2.5
+     - 509
+     - 509
+     - 509
+   * - sign+2.5
+     - 514
+     - 514
+     - 514
+   * - sign-3.5
+     - 508
+     - 508
+     - 508
+   * - sign+3.5
+     - 515
+     - 515
+     - 515
 
-``model_delta_lsb`` is 1 at tt (limit 2). The other corners were not run.
+``model_delta_lsb`` is 1 at tt (limit 2). The same bench at ss_cold,
+ss_hot and ff_hot (``signoff sim`` at each corner) also gave 1, on
++T1-4.3 at each of them and on +T1+4.3 at ss_hot.
 
 4.4 Planted fault
 -----------------
@@ -508,7 +527,8 @@ wrong one. The table gives one run at each corner (``signoff sim
 signoff/logfoldsar.toml sign_deadline``, schematic with the extracted
 CDAC). The runs were made before the phase latches and the flash
 handover (design notes, sections 7.7 and 3.13) were joined with the
-sign deadline, and were not repeated after them.
+sign deadline, and were not repeated after them, nor after the SEL
+drivers and the S enable of section 3.14 of the design notes.
 
 .. list-table::
    :header-rows: 1

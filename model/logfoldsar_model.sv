@@ -377,8 +377,8 @@ module logfoldsar_analog (
     // Sign detector and flash
     // =======================================================================
     // The sign detector fires on the flash clock, and the held sign fires
-    // the seven comparators on the reference set it selects. S and every U
-    // float until their own decision drives them.
+    // the seven comparators on the reference set it selects. Each U floats
+    // until its own decision drives it, and S until the first of them.
     function real threshold_v(int j, bit positive);
         real span;
         span = tap_v[16 + 2 * j - 1] - tap_v[16 - 2 * j + 1];
@@ -432,7 +432,7 @@ module logfoldsar_analog (
     // R..D float with S and U until the SAR phase takes them to VCM.
     function int plate_level(int g);
         if (g == S)
-            return sign_fired ? (SIGN ? 1 : -1) : FLOATING;
+            return (sign_fired && |flash_fired) ? (SIGN ? 1 : -1) : FLOATING;
         if (g < R)
             return flash_fired[g] ? (THERM[g] ? 1 : -1) : FLOATING;
         if (g < D && DAC_EN[R + 5 - g])
@@ -489,7 +489,7 @@ module logfoldsar_analog (
             move_plate(g, plate_level(g));
     endtask
 
-    always @(SIGN, sign_fired)
+    always @(SIGN, sign_fired, flash_fired)
         if (sampled) move_plate(S, plate_level(S));
 
     always @(THERM, flash_fired)

@@ -1,0 +1,140 @@
+* ----------------------------------------------------------------------------
+* flash_outputs.sp   S enable and the flash's controller pins
+* ----------------------------------------------------------------------------
+
+* S moves with the first flash decision, so that S and the U capacitors
+* move together. Near the sign threshold they move in opposite directions
+* and the step nets to almost nothing. Enabled by the held sign alone, S
+* stepped 0.5 to 0.7 ns ahead of the U capacitors at ss_cold and ss_hot,
+* and the SAR preamplifier still carried that 290 mV swing when it decided
+* R (design notes, section 3.14).
+.subckt flash_outputs sel_h sel_l ready1 ready2 ready3 ready4 ready5 ready6 ready7
++ u1 u2 u3 u4 u5 u6 u7 s_en sign therm1 therm2 therm3 therm4 therm5 therm6 therm7 VDD VSS
+
+* ---- S enable, OR of the seven readies ---------------------------------------
+* A rising ready pulls its NOR output down through an NMOS, and the NAND
+* output comes up through one PMOS, so the series stacks act only in track.
+XMPA1   na1    ready1 VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPA2   na2    ready2 na1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPA3   nor_a  ready3 na2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA1   nor_a  ready1 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA2   nor_a  ready2 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA3   nor_a  ready3 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XMPB1   nb1    ready4 VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB2   nor_b  ready5 nb1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB1   nor_b  ready4 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB2   nor_b  ready5 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XMPC1   nc1    ready6 VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPC2   nor_c  ready7 nc1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNC1   nor_c  ready6 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNC2   nor_c  ready7 VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 10u PMOS: the en inputs of both S drivers and their wiring, about 60 fF
+XMPS1   s_en   nor_a  VDD    VDD    sg13_lv_pmos w=10u l=0.13u ng=1
++        as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPS2   s_en   nor_b  VDD    VDD    sg13_lv_pmos w=10u l=0.13u ng=1
++        as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPS3   s_en   nor_c  VDD    VDD    sg13_lv_pmos w=10u l=0.13u ng=1
++        as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNS1   s_en   nor_a  ns1    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
++        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNS2   ns1    nor_b  ns2    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
++        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNS3   ns2    nor_c  VSS    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
++        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* ---- pin buffers ---------------------------------------------------------------
+* The hold latches fire the flash and drive S and U, so the controller's
+* pins hang on buffers. With the controller's load on the latch nodes
+* themselves, the last flash ready came 0.23 ns later at ss_hot.
+* 1u/0.5u input: about 2 fF on a latch node
+* 4u/2u output: the controller's input and 50 fF of wiring
+XMPIS   sign_i sel_h  VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNIS   sign_i sel_h  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPOS   sign   sign_i VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOS   sign   sign_i VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the same input on sel_l, so that both nets of the sign's exclusive
+* latch carry equal loads
+XMPIL   sel_l_i sel_l VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNIL   sel_l_i sel_l VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMPI1   t1_i   u1     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI1   t1_i   u1     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO1   therm1 t1_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO1   therm1 t1_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI2   t2_i   u2     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI2   t2_i   u2     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO2   therm2 t2_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO2   therm2 t2_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI3   t3_i   u3     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI3   t3_i   u3     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO3   therm3 t3_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO3   therm3 t3_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI4   t4_i   u4     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI4   t4_i   u4     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO4   therm4 t4_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO4   therm4 t4_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI5   t5_i   u5     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI5   t5_i   u5     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO5   therm5 t5_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO5   therm5 t5_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI6   t6_i   u6     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI6   t6_i   u6     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO6   therm6 t6_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO6   therm6 t6_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPI7   t7_i   u7     VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
++        as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI7   t7_i   u7     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
++        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPO7   therm7 t7_i   VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
++        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO7   therm7 t7_i   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
++        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends flash_outputs

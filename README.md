@@ -36,9 +36,9 @@ unless the row says otherwise.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| conversion_typical: worst code error, eight held inputs, tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
-| conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) | schematic, extracted CDAC | met |
-| analog_power at tt | 1000 uW | 765.7 uW (ladder about 250 uW) | schematic, extracted CDAC | met |
+| conversion_typical: worst code error, twelve held inputs (4.3 LSB from the sign, +T1, -T4 and +T7 thresholds, 2.5 and 3.5 LSB either side of the sign threshold), tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
+| conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) and one sg13g2_inv_1 and 50 fF on each core output; the inputs 2.5 and 3.5 LSB from the sign threshold convert exactly at every corner | schematic, extracted CDAC | met |
+| analog_power at tt | 1000 uW | 808.9 uW (ladder about 250 uW, controller loads included) | schematic, extracted CDAC | met |
 | flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.87 mV, fired on the channel's edges | schematic | met |
 | flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 45.97 % | schematic | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
@@ -46,7 +46,7 @@ unless the row says otherwise.
 | tester_threshold, comparator 4, against the direct bench | 3 mV | 0.125 mV at tt, 1.625 mV at ss_cold, 0.375 mV at ff_hot, no figure at ss_hot (THERM[4] still 0 at 4 mV above the direct threshold, the end of the bench's bracket) | schematic, extracted CDAC | open |
 | model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.91 (ff_hot) to 56.58 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
 | model_sndr_stretch (gates nothing) | 56 dB | 55.91 dB at ff_hot | model | missed at ff_hot |
-| model_agreement: worst code difference, eight held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
+| model_agreement: worst code difference, twelve held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
 | logic_bench: failures of the controller's bench around the model | 0 | 0 | model at ideal parameters, controller RTL | met |
 | logic_reset: controller outputs unknown after reset | 0 | 0 | controller RTL in Icarus | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 0.056 ns, 0.123 ns | routed controller, extracted | met |
@@ -170,7 +170,7 @@ failure stands in `signoff/pending`.
 | IHP SG13G2 kit under `$PDK_ROOT` | models and PCells |
 
 Build the controller for co-simulation and the array, and convert the
-eight held inputs at the typical corner:
+twelve held inputs at the typical corner:
 
     make cosim gds
     signoff sim signoff/logfoldsar.toml conversion --corner tt
@@ -201,8 +201,8 @@ The analog top level (`circuits/logfoldsar_core.sp`) has the pins below.
 | CLK | in | 250 MHz bench clock |
 | TRACK, FLASH, SAR | in | phases from the controller, half a clock ahead; latched in the clock gating while CLK is low |
 | DAC_EN[5:0], DAC_UP[5:0] | in | R and B4..B0 drivers, from the controller's bit registers |
-| SIGN, THERM[7:1] | out | held flash decisions, valid from the rising edge at 12 ns to the next track |
-| CMP_P, CMP_N, CMP_READY | out | SAR comparator: input above the DAC, below it, decided |
+| SIGN, THERM[7:1] | out | held flash decisions, valid from the rising edge at 12 ns to the next track; each drives up to one sg13g2_inv_1 input and 50 fF |
+| CMP_P, CMP_N, CMP_READY | out | SAR comparator: input above the DAC, below it, decided; each drives up to one sg13g2_inv_1 input and 50 fF |
 
 The controller (`rtl/logfoldsar_ctrl.sv`) runs a conversion in ten clocks,
 counted from the rising edge that starts it. It sets TRACK, FLASH and SAR
