@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* sign_comparator.sp   sign detector and SEL_H/SEL_L drivers
+* sign_comparator.sp   sign detector and its exclusive hold latch
 * ----------------------------------------------------------------------------
 
 * The sampler needs no reference. During prepare the two bottom plates are
@@ -111,14 +111,15 @@ XMNR2   mr     sn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- hold latch ------------------------------------------------------------
-* The decision is kept until hold falls at the next track, and the held
-* nets fire the seven flash comparators and drive the S capacitor.  Fired
-* from the raw outputs, which return low with sclk, the flash comparators
-* at ss_cold lost a late sign decision before they had decided, and the S
-* plates floated through the SAR phase.
-* Exclusive NOR latch: keep = NOR(qp_b, hold_b, keep_b) and keep_b =
-* NOR(qn_b, hold_b, keep), so the first side to set locks out the other.
-* 8u, 8u and 4u in series, for the SEL drivers and the set gates.
+* The decision is held until hold falls at the next track.  Through the
+* SEL drivers the held nets fire the seven flash comparators and drive the
+* S capacitor.  Fired from the raw outputs, which return low with sclk, the
+* flash comparators at ss_cold lost a late sign decision before they had
+* decided, and the S plates floated through the SAR phase.
+* Exclusive NOR latch: held = NOR(qp_b, hold_b, held_b) and held_b =
+* NOR(qn_b, hold_b, held), so the first side to set locks out the other.
+* 8u, 8u and 4u in series: the same pull-up as the former 4u pair. The held
+* nets drive the SEL drivers (sel_driver) and the set gates.
 XMPH0   hold_b hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -126,33 +127,33 @@ XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XMPH1   hp1    hold_b VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
 +        as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPH2   hp2    keep_b hp1    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
+XMPH2   hp2    held_b hp1    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
 +        as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPH3   keep   qp_b   hp2    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
+XMPH3   held   qp_b   hp2    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
 +        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNH1   keep   hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH1   held   hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNH2   keep   keep_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH2   held   held_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNH3   keep   qp_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH3   held   qp_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMPH4   hp3    hold_b VDD    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
 +        as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPH5   hp4    keep   hp3    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
+XMPH5   hp4    held   hp3    VDD    sg13_lv_pmos w=8u l=0.13u ng=1
 +        as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPH6   keep_b qn_b   hp4    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
+XMPH6   held_b qn_b   hp4    VDD    sg13_lv_pmos w=4u l=0.13u ng=1
 +        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNH4   keep_b hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH4   held_b hold_b VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNH5   keep_b keep   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH5   held_b held   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNH6   keep_b qn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
+XMNH6   held_b qn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- set inputs ------------------------------------------------------------
-* qp_b = NOT(sign AND sclk OR keep OR dflt)
-* qn_b = NOT(sign_b AND sclk OR keep_b)
+* qp_b = NOT(sign AND sclk OR held OR dflt)
+* qn_b = NOT(sign_b AND sclk OR held_b)
 * The raw outputs set the latch only while sclk is high. They return low
 * about 100 ps after its fall, and a late decision would otherwise pull on
 * the latch against the default.
@@ -162,7 +163,7 @@ XMPQ2   qp1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQ3   qp2    dflt   qp1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPQ4   qp_b   keep   qp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPQ4   qp_b   held   qp2    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNQ5   qp_b   sign   qs1    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -170,26 +171,26 @@ XMNQ6   qs1    sclk   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNQ7   qp_b   dflt   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNQ8   qp_b   keep   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNQ8   qp_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMPQ9   qn1    sign_b VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPQ10  qn1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPQ11  qn_b   keep_b qn1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPQ11  qn_b   held_b qn1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNQ12  qn_b   sign_b qs2    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNQ13  qs2    sclk   VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNQ14  qn_b   keep_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNQ14  qn_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- deadline --------------------------------------------------------------
 * armed is set by sclk and cleared in track (hold low). dflt = NOT(arm_b OR sclk)
 * rises at the fall of sclk and stays until the next track, so an undecided sign
-* sets keep (the positive sign) and a decided one has locked it out.
+* sets held (the positive sign) and a decided one has locked it out.
 XMPF1   af1    sclk   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPF2   arm_b  armed  af1    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
@@ -215,41 +216,18 @@ XMNF5   dflt   sclk   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNF6   dflt   arm_b  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* held_ready = keep OR keep_b
-XMPR3   hr1    keep   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+* held_ready = held OR held_b
+XMPR3   hr1    held   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPR4   hr_b   keep_b hr1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
+XMPR4   hr_b   held_b hr1    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNR3   hr_b   keep   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNR3   hr_b   held   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNR4   hr_b   keep_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNR4   hr_b   held_b VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPR5   held_ready hr_b   VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1
 +        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNR5   held_ready hr_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---- SEL drivers -----------------------------------------------------------
-* The held nets carry seven sel inverters, the S drivers and their wiring,
-* about 110 fF each. On the latch nodes themselves, through the three
-* series PMOS, they slowed the flash's firing edge so much that the flash
-* decided 0.2 ns later at ss_cold.
-* 12u/6u: about 40 ps into 110 fF at ss_cold
-XMPY1   keep_i keep   VDD    VDD    sg13_lv_pmos w=3u l=0.13u ng=1
-+        as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNY1   keep_i keep   VSS    VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
-+        as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPY2   held   keep_i VDD    VDD    sg13_lv_pmos w=12u l=0.13u ng=1
-+        as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMNY2   held   keep_i VSS    VSS    sg13_lv_nmos w=6u l=0.13u ng=1
-+        as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMPY3   keepb_i keep_b VDD   VDD    sg13_lv_pmos w=3u l=0.13u ng=1
-+        as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNY3   keepb_i keep_b VSS   VSS    sg13_lv_nmos w=1.5u l=0.13u ng=1
-+        as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPY4   held_b keepb_i VDD   VDD    sg13_lv_pmos w=12u l=0.13u ng=1
-+        as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMNY4   held_b keepb_i VSS   VSS    sg13_lv_nmos w=6u l=0.13u ng=1
-+        as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 .ends sign_comparator

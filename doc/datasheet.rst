@@ -70,7 +70,8 @@ cdac_array        cdac_array.sp        unit capacitors of both sides, drawn by l
 plate_driver      plate_driver.sp      S and U bottom-plate driver to VREFP, VREFN or float
 cdac_driver       cdac_driver.sp       R..D bottom-plate driver to VREFP, VCM, VREFN or float
 ladder            ladder.sp            32 rppd segments from LADP to LADN (3.2 kOhm)
-sign_comparator   sign_comparator.sp   sign detector with hold latch, drives SEL_H and SEL_L
+sign_comparator   sign_comparator.sp   sign detector with its exclusive hold latch
+sel_driver        sel_driver.sp        SEL_H and SEL_L drivers from the sign's hold latch
 flash_comparator  flash_comparator.sp  two samplers, a latch for each reference set, shared hold latch
 flash_outputs     flash_outputs.sp     S enable at the first flash decision, buffers to SIGN and THERM[7:1]
 folding_flash     folding_flash.sp     sign detector and seven flash comparators on their ladder taps

@@ -356,13 +356,27 @@ simulations at the corner named.
    * Doubling the PMOS legs of the S and U drivers on top of that
      (``wp`` 36u and 5.2u) put +61.5 LSB 3 LSB high and was not taken.
    * Third attempt, taken: the sign detector's hold latch drives the
-     held nets through 12u/6u inverters (``SEL drivers`` in
-     ``circuits/sign_comparator.sp``). The held nets carry about 110 fF,
-     which the three series PMOS of the latch had charged slowly. The
-     flash decided 0.2 ns earlier at ss_cold, and +-2.5, +61.5 and
-     -66.5 LSB converted exactly. At +-445.5 and +-450.5 LSB, where R's
-     threshold lies halfway between T7 and full scale, -445.5 LSB
-     converted 1 LSB high at ss_cold, as it did on the former circuits.
+     held nets through 12u/6u inverters (``circuits/sel_driver.sp``).
+     The held nets carry about 110 fF, which the three series PMOS of
+     the latch had charged slowly. The flash decided 0.2 ns earlier at
+     ss_cold, and +-2.5, +61.5 and -66.5 LSB converted exactly. At
+     +-445.5 and +-450.5 LSB, where R's threshold lies halfway between
+     T7 and full scale, -445.5 LSB converted 1 LSB high at ss_cold, as
+     it did on the former circuits.
+
+   The SEL drivers were first drawn inside ``sign_comparator``. The
+   mismatch bench instantiates the sign detector ahead of the seven flash
+   comparators, and every device takes its mismatch draw in deck order,
+   so the eight new devices gave each comparator another draw: in three
+   samples of ``flash_mc`` comparator 4's positive threshold moved by
+   -0.5, -3.8 and +5.5 mV, and the sign detector's by nothing. The
+   drivers are now their own cell, which the mismatch bench's flash deck
+   does not hold, so its samples are those of the former circuits. On
+   the SEL edge replayed from the new drivers comparator 4's positive
+   threshold moved by -1.9, -1.4 and -1.1 mV in the same three samples
+   (``signoff sim ... flash_mc --corner ss_cold --samples 3``, each tree
+   run on its own), because the flash now fires before the taps have
+   settled as far.
 
    S now moves after most of the U capacitors. Near the sign threshold
    what is still missing of the S step at R moves the comparator input
