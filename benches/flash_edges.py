@@ -113,7 +113,7 @@ def load_lines():
 def _includes(netlist):
     """The netlist, which must hold every cell of the block run."""
     text = Path(netlist).read_text().lower()
-    missing = [cell for cell in ("clock_gate", "bootstrap", "ladder", "sign_comparator", "sel_driver")
+    missing = [cell for cell in ("clock_gate", "bootstrap", "ladder", "sign_comparator")
                if f".subckt {cell} " not in text]
     if missing:
         raise spice.SpiceError(f"{netlist} lacks " + ", ".join(missing))
@@ -187,8 +187,7 @@ def deck(header, netlist, vdd):
         "+ trk_e trk trk_b prep sclk sarclk pre_en dac_mid upb5 upb4 upb3 upb2 upb1 upb0",
         "+ vdd 0 clock_gate",
         "xsign vinp vinn boot_p boot_n trk_b trk_e prep t16 t8 sclk prep",
-        "+ sign_raw sign_raw_b sign_raw_ready held held_b sel_ready vdd 0 sign_comparator",
-        "xsel held held_b sel_h sel_l vdd 0 sel_driver",
+        "+ sign_raw sign_raw_b sign_raw_ready sel_h sel_l sel_ready vdd 0 sign_comparator",
         "",
     ]
     lines += load_lines()

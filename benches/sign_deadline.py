@@ -43,10 +43,9 @@ def alone_delays(context, volts, tag):
             + alone.input_lines("s", [0.45 + volts / 2], [0.45 - volts / 2])
             + ["XSIGN inp_s inn_s bootp_s bootn_s trk_b trk_e prep t16 t8 sclk prep",
                "+ raw_s rawb_s ready_s held_s heldb_s heldr_s vdd 0 sign_comparator",
-               "XSEL held_s heldb_s sel_s selb_s vdd 0 sel_driver",
-               "* seven sel inverters and 40 fF of wiring on each SEL net",
-               "Csel sel_s 0 90f",
-               "Cselb selb_s 0 90f",
+               "* seven sel inverters and 40 fF of wiring on each held net",
+               "Cheld held_s 0 90f",
+               "Cheldb heldb_s 0 90f",
                "Cheldr heldr_s 0 10f"])
     start = alone.sample_ns(0, alone.TRACK_NS) + 1.0
     stop = alone.sample_ns(0, alone.TRACK_NS) + alone.SCLK_NS[1]

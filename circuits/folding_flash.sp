@@ -10,8 +10,7 @@
 * The held decision fires the flash (sign as SEL_H, sign_b as SEL_L) and
 * drives S and SIGN.
 XSIGN vinp vinn boot_p boot_n trk_b trk_e prep t16 t8 sclk prep sign_raw sign_raw_b sign_raw_ready
-+ held held_b sign_ready VDD VSS sign_comparator
-XSEL held held_b sign sign_b VDD VSS sel_driver
++ sign sign_b sign_ready VDD VSS sign_comparator
 CW_SEL_H sign   VSS 60f
 CW_SEL_L sign_b VSS 60f
 

@@ -119,7 +119,8 @@ XDN_D  n_d  VSS VSS  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.1
 * ===========================================================================
 * Folding flash
 * ===========================================================================
-* sign_ready (the held sign's ready) stays inside: S waits for the flash.
+* The held sign's own ready (sign_ready) drives nothing here, because S
+* waits for the first flash decision.
 XFLASH vinp vinn boot_p boot_n trk_b trk_e prep sclk
 + t3 t5 t7 t8 t9 t11 t13 t15 t16 t17 t19 t21 t23 t25 t27 t29
 + sel_h sel_l sign_ready u1 u2 u3 u4 u5 u6 u7

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* sign_comparator.sp   sign detector and its exclusive hold latch
+* sign_comparator.sp   sign detector and SEL_H/SEL_L drivers
 * ----------------------------------------------------------------------------
 
 * The sampler needs no reference. During prepare the two bottom plates are
@@ -111,15 +111,15 @@ XMNR2   mr     sn_b   VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- hold latch ------------------------------------------------------------
-* The decision is held until hold falls at the next track.  Through the
-* SEL drivers the held nets fire the seven flash comparators and drive the
-* S capacitor.  Fired from the raw outputs, which return low with sclk, the
+* The decision is held until hold falls at the next track.  The held nets
+* fire the seven flash comparators and drive the S capacitor and the
+* controller.  Fired from the raw outputs, which return low with sclk, the
 * flash comparators at ss_cold lost a late sign decision before they had
 * decided, and the S plates floated through the SAR phase.
 * Exclusive NOR latch: held = NOR(qp_b, hold_b, held_b) and held_b =
 * NOR(qn_b, hold_b, held), so the first side to set locks out the other.
-* 8u, 8u and 4u in series: the same pull-up as the former 4u pair. The held
-* nets drive the SEL drivers (sel_driver) and the set gates.
+* 8u, 8u and 4u in series: the same pull-up as the former 4u pair, for seven
+* sel inverters, the S drivers and about 60 fF of wiring on each held net.
 XMPH0   hold_b hold   VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
 +        as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNH0   hold_b hold   VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
