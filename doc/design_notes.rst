@@ -350,44 +350,43 @@ simulations at the corner named.
      threshold lies halfway between T1 and T2, as on the former
      circuits. The S enable came 160 ps after the first ready, through a
      4u NAND into both S drivers.
-   * Second attempt: the same with a 10u NAND. The S enable came 136 ps
-     after the first ready, and +-2.5, +61.5 and -66.5 LSB converted
-     exactly at ss_cold.
+   * Second attempt, taken: the same with a 10u NAND. The S enable came
+     136 ps after the first ready, and +-2.5, +61.5 and -66.5 LSB
+     converted exactly at ss_cold.
    * Doubling the PMOS legs of the S and U drivers on top of that
      (``wp`` 36u and 5.2u) put +61.5 LSB 3 LSB high and was not taken.
-   * Third attempt, taken: the sign detector's hold latch drives the
-     held nets through 12u/6u inverters (``circuits/sel_driver.sp``).
-     The held nets carry about 110 fF, which the three series PMOS of
-     the latch had charged slowly. The flash decided 0.2 ns earlier at
-     ss_cold, and +-2.5, +61.5 and -66.5 LSB converted exactly. At
-     +-445.5 and +-450.5 LSB, where R's threshold lies halfway between
-     T7 and full scale, -445.5 LSB converted 1 LSB high at ss_cold, as
-     it did on the former circuits.
+   * Third attempt, simulated and taken out: the sign detector's hold
+     latch drove the held nets (about 110 fF, which the latch's three
+     series PMOS charge slowly) through 12u/6u inverters. The flash
+     decided 0.2 ns earlier at ss_cold, +-2.5, +61.5 and -66.5 LSB
+     converted exactly, and at +-445.5 and +-450.5 LSB, where R's
+     threshold lies halfway between T7 and full scale, -445.5 LSB
+     converted 1 LSB high, as on the former circuits. On the faster SEL
+     edge the flash fired before the taps had settled as far, and
+     comparator 4's positive threshold moved by -1.9, -1.4 and -1.1 mV
+     in three samples of ``flash_mc`` at ss_cold. In ``.ci/run`` on a
+     fresh clone of 8d3d5e8, stopped after ``flash_mc``, the sigma of
+     that threshold over the first 28 of the 30 samples came to 8.21 mV
+     against the limit of 8 mV, where the former circuits gave 7.87 mV
+     over 30, so the drivers were taken out.
 
-   The SEL drivers were first drawn inside ``sign_comparator``. The
-   mismatch bench instantiates the sign detector ahead of the seven flash
-   comparators, and every device takes its mismatch draw in deck order,
-   so the eight new devices gave each comparator another draw: in three
-   samples of ``flash_mc`` comparator 4's positive threshold moved by
-   -0.5, -3.8 and +5.5 mV, and the sign detector's by nothing. The
-   drivers are now their own cell, which the mismatch bench's flash deck
-   does not hold, so its samples are those of the former circuits. On
-   the SEL edge replayed from the new drivers comparator 4's positive
-   threshold moved by -1.9, -1.4 and -1.1 mV in the same three samples
-   (``signoff sim ... flash_mc --corner ss_cold --samples 3``, each tree
-   run on its own), because the flash now fires before the taps have
-   settled as far.
+   Drawn inside ``sign_comparator`` first, the drivers had also changed
+   the mismatch bench's samples, because that bench instantiates the sign
+   detector ahead of the seven flash comparators and every device takes
+   its mismatch draw in deck order. Comparator 4's positive threshold then
+   moved by -0.5, -3.8 and +5.5 mV in three samples while the sign
+   detector's stayed. A circuit change ahead of the flash comparators in
+   that deck changes the draws of every sample.
 
    S now moves after most of the U capacitors. Near the sign threshold
    what is still missing of the S step at R moves the comparator input
    toward the right decision, where the former order moved it toward the
-   wrong one. The step has not fully settled at R at ss_cold. For the
-   inputs 2.5 and 3.5 LSB from the sign threshold the top-plate
-   difference at R was still 3.2 to 5.1 mV from the value at tt, where
-   it has settled by 11 ns, and 0.7 to 1.0 mV at ss_hot (``conversion``,
-   ``signoff sim`` at each corner). The sign and flash take 2.3 to 2.9 ns
-   from the sign clock at ss_cold against 1.1 ns in the timing budget,
-   which stays open in ``signoff/pending`` (``flash_timing``). ``make
+   wrong one. The step has not settled at R at ss_cold. In the run of
+   the second attempt the top-plate difference of +2.5 LSB was still
+   -13.8 mV at R against about -3.3 mV when settled. The figures of the
+   conversion bench are given in ``signoff/pending`` (``flash_timing``),
+   which stays open, because the sign and flash still take far longer
+   at ss_cold than the 1.1 ns of the timing budget. ``make
    sign_deadline`` and ``make sar_deadline`` were not run on these
    circuits, so their records belong to the former ones.
 

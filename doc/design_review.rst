@@ -257,7 +257,7 @@ given.
      - ss_cold, +2.5 LSB: S steps 0.6 ns before the U capacitors, and
        R is decided on that swing (511 for 514).
      - blocks the specification
-     - S moves with the first flash decision; buffered SEL and pins.
+     - S moves with the first flash decision; SIGN and THERM buffered.
      - ``conversion`` at +-2.5 and +-3.5 LSB.
    * - H1
      - The CPU budget of 240 minutes lay below the floor of the measured
@@ -270,7 +270,7 @@ given.
        ``ci_time`` until the control logic is made leaner. flash_mc takes
        its edges from a block run of the clock gating and the sign
        detector, not from a channel transient.
-     - The README's CPU table from the CI run of b35b04e: conversion 93,
-       threshold 97 and flash_mc 239 CPU minutes; CI took
-       77 minutes, because the threshold chain starts after the
+     - The README's CPU table from the CI run of 0f4d978: conversion
+       154, threshold 102 and flash_mc 232 CPU minutes; CI took
+       82 minutes, because the threshold chain starts after the
        last flash_mc sample (design notes, section 5.5).

@@ -434,9 +434,9 @@ The INL steps by about 0.5 LSB every 64 codes, at each transition of R.
 The conversion bench converts its twelve held inputs on the model too,
 without kT/C, comparator noise, jitter or unit mismatch, which the
 transistor transient does not have. The table gives one run of
-``signoff sim signoff/logfoldsar.toml conversion --corner tt`` (schematic
-with the extracted CDAC, S moving with the first flash decision, one
-``sg13g2_inv_1`` and 50 fF on each core output), 2187 s of simulator CPU
+the conversion bench at tt in the CI run of 0f4d978 (schematic with the
+extracted CDAC, S moving with the first flash decision, one
+``sg13g2_inv_1`` and 50 fF on each core output), 2343 s of simulator CPU
 with the model's block runs.
 
 .. list-table::
@@ -495,9 +495,9 @@ with the model's block runs.
      - 515
      - 515
 
-``model_delta_lsb`` is 1 at tt (limit 2). The same bench at ss_cold,
-ss_hot and ff_hot (``signoff sim`` at each corner) also gave 1, on
-+T1-4.3 at each of them and on +T1+4.3 at ss_hot.
+``model_delta_lsb`` is 1 at tt (limit 2). At ss_cold, ss_hot and
+ff_hot the same run also gave 1, on +T1-4.3 at each of them and on
++T1+4.3 at ss_hot.
 
 4.4 Planted fault
 -----------------
@@ -527,8 +527,8 @@ wrong one. The table gives one run at each corner (``signoff sim
 signoff/logfoldsar.toml sign_deadline``, schematic with the extracted
 CDAC). The runs were made before the phase latches and the flash
 handover (design notes, sections 7.7 and 3.13) were joined with the
-sign deadline, and were not repeated after them, nor after the SEL
-drivers and the S enable of section 3.14 of the design notes.
+sign deadline, and were not repeated after them, nor after the S
+enable and the pin buffers of section 3.14 of the design notes.
 
 .. list-table::
    :header-rows: 1
