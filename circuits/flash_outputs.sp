@@ -4,10 +4,7 @@
 
 * S moves with the first flash decision, so that S and the U capacitors
 * move together. Near the sign threshold they move in opposite directions
-* and the step nets to almost nothing. Enabled by the held sign alone, S
-* stepped 0.5 to 0.7 ns ahead of the U capacitors at ss_cold and ss_hot,
-* and the SAR preamplifier still carried that 290 mV swing when it decided
-* R (design notes, section 3.14).
+* and the step nets to almost nothing (design notes, section 3.14).
 .subckt flash_outputs sel_h sel_l ready1 ready2 ready3 ready4 ready5 ready6 ready7
 + u1 u2 u3 u4 u5 u6 u7 s_en sign therm1 therm2 therm3 therm4 therm5 therm6 therm7 VDD VSS
 
@@ -61,8 +58,7 @@ XMNS3   ns2    nor_c  VSS    VSS    sg13_lv_nmos w=3u l=0.13u ng=1
 
 * ---- pin buffers ---------------------------------------------------------------
 * The hold latches fire the flash and drive S and U, so the controller's
-* pins hang on buffers. With the controller's load on the latch nodes
-* themselves, the last flash ready came 0.23 ns later at ss_hot.
+* pins hang on buffers.
 * 1u/0.5u input: about 2 fF on a latch node
 * 4u/2u output: the controller's input and 50 fF of wiring
 XMPIS   sign_i sel_h  VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1
