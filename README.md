@@ -65,8 +65,9 @@ clock gating and the sign detector, so the ladder taps still settle when
 the flash fires, as in the channel. Every flash threshold moved towards
 zero by 1.2 to 7.3 mV (design notes, section 4.5), and flash_offset_sigma
 rose from 7.52 mV (CI run of e493202, the bench's own edges) to 7.87 mV
-(CI run of b35b04e). With the buffer inputs of SIGN on the held nets it
-is 7.92 mV, 0.08 mV inside its limit.
+(CI run of b35b04e). On the present circuits (S enable and pin buffers,
+CI run of 0f4d978) it is 7.92 mV, 0.08 mV inside its limit. The change
+was not traced to one cause.
 
 The tester-mode threshold moved when S was moved to the first flash
 decision: against the direct bench it is now 1.625 mV off at tt,
