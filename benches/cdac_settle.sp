@@ -125,14 +125,14 @@ XECMP  cmp_en_s cmp_en vdd 0 edge
 ICMPB  vdd cmp_ibias 10u
 XCMP   top_p top_n 0 cmp_en cmp_outp cmp_outn cmp_ready cmp_ibias vdd 0 sar_comparator
 
-XDPS   ps   en_flash vdd vrefp vrefn vdd 0 plate_driver wp=18u   wn=4.5u  wd=2u
-XDPU1  pu1  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU2  pu2  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU3  pu3  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU4  pu4  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU5  pu5  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU6  pu6  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDPU7  pu7  en_flash vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPS   ps   en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=18u   wn=4.5u  wd=2u
+XDPU1  pu1  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU2  pu2  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU3  pu3  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU4  pu4  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU5  pu5  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU6  pu6  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDPU7  pu7  en_flash vdd 0 vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
 XDPR   pr   0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
 XDPB4  pb4  en_b4    vdd dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
 XDPB3  pb3  0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u
@@ -141,14 +141,14 @@ XDPB1  pb1  0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=0.15u wn=0
 XDPB0  pb0  0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
 XDPD   pd   0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=0.15u wn=0.15u wm=0.15u wd=0.3u
 
-XDNS   ns   en_flash 0   vrefp vrefn vdd 0 plate_driver wp=18u   wn=4.5u  wd=2u
-XDNU1  nu1  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU2  nu2  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU3  nu3  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU4  nu4  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU5  nu5  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU6  nu6  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
-XDNU7  nu7  en_flash 0   vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNS   ns   en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=18u   wn=4.5u  wd=2u
+XDNU1  nu1  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU2  nu2  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU3  nu3  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU4  nu4  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU5  nu5  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU6  nu6  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
+XDNU7  nu7  en_flash 0 vdd vrefp vrefn vdd 0 plate_driver wp=2.6u  wn=0.65u wd=0.6u
 XDNR   nr   0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
 XDNB4  nb4  en_b4    0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
 XDNB3  nb3  0        0   dac_mid vrefp vcm vrefn vdd 0 cdac_driver wp=0.66u wn=0.17u wm=0.2u  wd=0.3u

@@ -64,8 +64,8 @@ SWITCH_GATES = (
 INVERTER_GATES = (
     ("prep",       28.0, 28.0, 0.13, "prep and hold gates of 7 flash comparators"),
     ("prep",        2.1,  2.1, 0.26, "prep delay inverters of 7 flash comparators"),
-    ("sel_h",      20.0, 17.0, 0.13, "7 sel inverters, the S driver's up input and the SIGN buffer"),
-    ("sel_l",      20.0, 17.0, 0.13, "7 sel inverters, the S driver's up input and its balance"),
+    ("sel_h",      20.0, 17.0, 0.13, "7 sel inverters, the S drivers' hi and lo inputs and the SIGN buffer"),
+    ("sel_l",      20.0, 17.0, 0.13, "7 sel inverters, the S drivers' hi and lo inputs and its balance"),
 )
 
 

@@ -140,9 +140,9 @@ STEP_SOURCES = {
     "VCMPEN": "VCMPEN cmp_en_s 0 pwl(0 0 2n 0 2.05n {vdd})",
 }
 for unit in (1, 2, 3):
-    STEP_SOURCES[f"XDPU{unit}"] = (f"XDPU{unit}  pu{unit}  en_flash swap_p vrefp vrefn vdd 0 plate_driver "
+    STEP_SOURCES[f"XDPU{unit}"] = (f"XDPU{unit}  pu{unit}  en_flash swap_p swap_n vrefp vrefn vdd 0 plate_driver "
                                    "wp=2.6u  wn=0.65u wd=0.6u")
-    STEP_SOURCES[f"XDNU{unit}"] = (f"XDNU{unit}  nu{unit}  en_flash swap_n vrefp vrefn vdd 0 plate_driver "
+    STEP_SOURCES[f"XDNU{unit}"] = (f"XDNU{unit}  nu{unit}  en_flash swap_n swap_p vrefp vrefn vdd 0 plate_driver "
                                    "wp=2.6u  wn=0.65u wd=0.6u")
 U_SWAP = [
     "VSWAPP swap_p_s 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)",
@@ -291,8 +291,8 @@ def ladder_taps(context):
 # ----------------------------------------------------------------------
 
 # Sign clock to the held sign's ready, and SEL_H to comparator 4's
-# ready
-DELAY_NETS = ("v(vdd)", "v(sclk)", "v(held_ready_s)", "v(sel_h)", "v(ready_h)")
+# decision (out), which moves its U capacitors
+DELAY_NETS = ("v(vdd)", "v(sclk)", "v(held_ready_s)", "v(sel_h)", "v(out_h)")
 DELAY_LINES = [
     "let vmid = 0.5*vecmax(v(vdd))",
     "let t_sclk = -1",
@@ -302,7 +302,7 @@ DELAY_LINES = [
     "meas tran t_sclk when v(sclk)=$&vmid rise=1",
     "meas tran t_sign when v(held_ready_s)=$&vmid rise=1",
     "meas tran t_sel when v(sel_h)=$&vmid rise=1",
-    "meas tran t_flash when v(ready_h)=$&vmid rise=1",
+    "meas tran t_flash when v(out_h)=$&vmid rise=1",
     "let sign_delay_ps = -1",
     "let flash_delay_ps = -1",
     "if t_sclk > 0 and t_sign > t_sclk",

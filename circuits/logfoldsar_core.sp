@@ -85,22 +85,24 @@ XSN_D   vinn n_d   boot_n trk_b VDD VSS sample_switch wn=0.15u wp=0.15u
 * bottom-plate drivers, Ron x C near 120 ps at ss_hot. S and U never take
 * VCM, so they have the plate driver without the VCM leg and its pump.
 * S takes the held sign and moves with the first flash decision (s_en).
-XDP_S  p_s  s_en       sel_h  vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
-XDN_S  n_s  s_en       sel_l  vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
-XDP_U1 p_u1 ready1     u1     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U1 n_u1 ready1     outb1  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U2 p_u2 ready2     u2     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U2 n_u2 ready2     outb2  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U3 p_u3 ready3     u3     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U3 n_u3 ready3     outb3  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U4 p_u4 ready4     u4     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U4 n_u4 ready4     outb4  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U5 p_u5 ready5     u5     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U5 n_u5 ready5     outb5  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U6 p_u6 ready6     u6     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U6 n_u6 ready6     outb6  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDP_U7 p_u7 ready7     u7     vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
-XDN_U7 n_u7 ready7     outb7  vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+* Each U pair takes its comparator's out and out_b, which stay low until it
+* decides, so it moves with the decision itself and needs no enable.
+XDP_S  p_s  s_en sel_h sel_l vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDN_S  n_s  s_en sel_l sel_h vrefp vrefn VDD VSS plate_driver wp=18u  wn=4.5u  wd=2u
+XDP_U1 p_u1 VDD u1 outb1 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U1 n_u1 VDD outb1 u1 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U2 p_u2 VDD u2 outb2 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U2 n_u2 VDD outb2 u2 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U3 p_u3 VDD u3 outb3 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U3 n_u3 VDD outb3 u3 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U4 p_u4 VDD u4 outb4 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U4 n_u4 VDD outb4 u4 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U5 p_u5 VDD u5 outb5 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U5 n_u5 VDD outb5 u5 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U6 p_u6 VDD u6 outb6 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U6 n_u6 VDD outb6 u6 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDP_U7 p_u7 VDD u7 outb7 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
+XDN_U7 n_u7 VDD outb7 u7 vrefp vrefn VDD VSS plate_driver wp=2.6u wn=0.65u wd=0.6u
 XDP_R  p_r  en5 up5  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
 XDN_R  n_r  en5 upb5 dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=2.6u  wn=0.65u wm=0.75u wd=0.6u
 XDP_B4 p_b4 en4 up4  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=1.3u  wn=0.33u wm=0.4u  wd=0.3u
@@ -119,8 +121,9 @@ XDN_D  n_d  VSS VSS  dac_mid vrefp vcm vrefn VDD VSS cdac_driver wp=0.15u wn=0.1
 * ===========================================================================
 * Folding flash
 * ===========================================================================
-* The held sign's own ready (sign_ready) drives nothing here, because S
-* waits for the first flash decision.
+* The held sign's ready (sign_ready) and the comparators' readies drive
+* nothing here: S waits for the first flash decision, and each U pair moves
+* on its comparator's out and out_b.
 XFLASH vinp vinn boot_p boot_n trk_b trk_e prep sclk
 + t3 t5 t7 t8 t9 t11 t13 t15 t16 t17 t19 t21 t23 t25 t27 t29
 + sel_h sel_l sign_ready u1 u2 u3 u4 u5 u6 u7
@@ -128,7 +131,7 @@ XFLASH vinp vinn boot_p boot_n trk_b trk_e prep sclk
 + VDD VSS folding_flash
 
 * S enable, and buffers from the hold latches to SIGN and THERM[7:1]
-XFOUT sel_h sel_l ready1 ready2 ready3 ready4 ready5 ready6 ready7
+XFOUT sel_h sel_l outb1 outb2 outb3 outb4 outb5 outb6 outb7
 + u1 u2 u3 u4 u5 u6 u7 s_en sign therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + VDD VSS flash_outputs
 

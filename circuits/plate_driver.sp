@@ -2,9 +2,13 @@
 * plate_driver.sp   S and U bottom-plate driver, VREFP, VREFN or float
 * ----------------------------------------------------------------------------
 
-* Leg widths and the decode width wd are set at the instance. Defaults suit
-* one 32 Cu unary group.
-.subckt plate_driver plate en up vrefp vrefn VDD VSS
+* The plate goes to VREFP while en and hi are high, to VREFN while en and lo
+* are high, and floats otherwise. hi and lo come from an exclusive latch and
+* stay low until it decides; a U pair ties en high and moves on its
+* comparator's out and out_b at once, S waits for en. Leg widths and the
+* decode width wd are set at the instance. Defaults suit one 32 Cu unary
+* group.
+.subckt plate_driver plate en hi lo vrefp vrefn VDD VSS
 + wp=2.6u wn=0.65u wd=0.6u
 
 * ============================================================================
@@ -19,24 +23,38 @@ XMA1 en_b en VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
 XMA2 en_b en VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
 +    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
 
-* gate_p = NAND(en, up), series NMOS doubled to match one PMOS
+* lo_b, 4wd and wd: with the NAND input on hi, each of SEL_H and SEL_L
+* carries 12u and 6u of the S drivers' gates (benches/flash_edges.py)
+XMD1 lo_b lo VDD VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
++    as={4*wd*0.34e-6} ad={4*wd*0.34e-6} ps={2*(4*wd+0.34e-6)} pd={2*(4*wd+0.34e-6)}
+XMD2 lo_b lo VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
++    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+
+* gate_p = NAND(en, hi, lo_b). Should hi and lo ever both be high, the
+* VREFP leg lets go and the plate takes VREFN, so the two legs never
+* conduct together. Series NMOS at 2wd, the width hi has always loaded
+* its net with.
 XMB1 gate_p en VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
 +    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
-XMB2 gate_p up VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XMB2 gate_p hi VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMB5 gate_p lo_b VDD VDD sg13_lv_pmos w={2*wd} l=0.13u ng=1
 +    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
 XMB3 gate_p en nand_p VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
 +    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
-XMB4 nand_p up VSS VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
+XMB4 nand_p hi nand_q VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
++    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
+XMB6 nand_q lo_b VSS VSS sg13_lv_nmos w={2*wd} l=0.13u ng=1
 +    as={2*wd*0.34e-6} ad={2*wd*0.34e-6} ps={2*(2*wd+0.34e-6)} pd={2*(2*wd+0.34e-6)}
 
-* gate_n = NOR(en_b, up), series PMOS at four times wd to match one NMOS
-XMC1 nor_n up VDD VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
+* gate_n = NOR(en_b, lo_b), series PMOS at four times wd to match one NMOS
+XMC1 nor_n lo_b VDD VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
 +    as={4*wd*0.34e-6} ad={4*wd*0.34e-6} ps={2*(4*wd+0.34e-6)} pd={2*(4*wd+0.34e-6)}
 XMC2 gate_n en_b nor_n VDD sg13_lv_pmos w={4*wd} l=0.13u ng=1
 +    as={4*wd*0.34e-6} ad={4*wd*0.34e-6} ps={2*(4*wd+0.34e-6)} pd={2*(4*wd+0.34e-6)}
 XMC3 gate_n en_b VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
 +    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
-XMC4 gate_n up VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
+XMC4 gate_n lo_b VSS VSS sg13_lv_nmos w={wd} l=0.13u ng=1
 +    as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
 
 * ============================================================================

@@ -338,10 +338,11 @@ simulations at the corner named.
    0.23 ns later as well, because SIGN and THERM were the hold latches'
    own nodes.
 
-   Each run below is one transient of four conversions of the whole
-   channel at ss_cold (schematic with the extracted CDAC, the conversion
-   bench's deck with 30 fF on each core output), run outside signoff on
-   signoff's corner header. Inputs are in LSB from zero.
+   Each run below is one transient of two to four conversions of the
+   whole channel at ss_cold unless another corner is named (schematic with
+   the extracted CDAC, the conversion bench's deck with 30 fF on each core
+   output unless said), run outside signoff on signoff's corner header.
+   Inputs are in LSB from zero.
 
    * First attempt: S enabled by the first flash decision (OR of the
      seven readies) and buffers from the hold latches to SIGN and THERM.
@@ -378,16 +379,52 @@ simulations at the corner named.
    detector's stayed. A circuit change ahead of the flash comparators in
    that deck changes the draws of every sample.
 
-   S now moves after most of the U capacitors. Near the sign threshold
-   what is still missing of the S step at R moves the comparator input
-   toward the right decision, where the former order moved it toward the
-   wrong one. The step has not settled at R at ss_cold. In the run of
-   the second attempt the top-plate difference of +2.5 LSB was still
-   -13.8 mV at R against about -3.3 mV when settled. The figures of the
-   conversion bench are given in ``signoff/pending`` (``flash_timing``),
-   which stays open, because the sign and flash still take far longer
-   at ss_cold than the 1.1 ns of the timing budget. ``make
-   sign_deadline`` and ``make sar_deadline`` were not run on these
+   * Fourth attempt, taken: each U pair moves on its comparator's out and
+     out_b, which stay low until it decides, and no longer on its ready,
+     which follows them by two gates (0.34 ns at ss_cold). The plate
+     driver takes hi and lo for its former up input, with en tied high
+     for U. S is enabled by the OR of the fourteen outputs instead of the
+     seven readies. These runs used the conversion bench's deck as it is
+     now (one inverter and 50 fF on each core output). In the run of the
+     second attempt the top-plate
+     difference at R for +-2.5 LSB lay 9.4 to 10.4 mV from its value just
+     before R's own step at ss_cold; with these two changes it lay 2.9 to
+     3.1 mV (U steps 0.3 ns and S 0.25 ns earlier), and at ss_hot 0.4 to
+     0.5 mV. The twelve held inputs of the bench
+     converted within 1 LSB at every corner, as before.
+   * Widening S's VREFP leg from 18u to 27u on top of that, its decode
+     unchanged, left 34 mV at R at ss_cold and put +61.5 LSB 3 LSB high.
+     The S plate rose more slowly than with 18u and stopped 15 mV short of
+     VREFP at 12.9 ns; the cause was not found, and it was not taken.
+
+   The flash hold latches are not exclusive, so a U pair whose out and
+   out_b were both high would have turned on both legs of its drivers
+   between VREFP and VREFN. The plate driver's NAND takes lo_b as a third
+   input, so that the VREFP leg lets go and the plate takes VREFN. The
+   series NMOS stack of three slows the VREFP leg's gate: in the same
+   runs the step left at R for +-2.5 and +-3.5 LSB came to 2.6 to
+   3.7 mV at ss_cold and 0.5 to 0.6 mV at ss_hot, and the held inputs
+   converted as before. So did +-61.5 and +-66.5 LSB at ss_cold (exact)
+   and +-445.5 and +-450.5 LSB (-445.5 LSB 1 LSB high, as on the former
+   circuits). Every gate that the S drivers put on SEL_H and SEL_L keeps
+   its width, so ``flash_edges`` and ``flash_mc`` are unchanged.
+
+   The step at R has not settled at ss_cold. 3 mV at the top plates is
+   about 4 mV at the input through the array's top-plate share of 0.728
+   (``cdac_settle`` at ss_hot), inside the 5 mV that the flash error
+   budget gives a step still settling (architecture, section 6) but about
+   2 LSB. The SAR comparator decides R on the leftover's side, which for
+   these inputs is the side of the settled residue. What is left is the
+   sign decision itself (1.3 ns from the sign clock at ss_cold for an
+   input 2.5 LSB from the threshold), its hold latch (0.4 ns), the flash
+   decision (0.8 ns) and the S plate's VREFP leg, whose time constant is
+   about 0.3 ns at ss_cold. The SEL edge sets the flash thresholds that
+   ``flash_mc`` measures, with 0.08 mV left against its limit (third
+   attempt), so the sign path was not made faster. The conversion bench
+   prints the step left at R for every held input (``step_left_at_r_mv``,
+   the top-plate difference at R less the same just before R's own
+   step), and ``signoff/pending`` (``flash_timing``) gives its figures.
+   ``make sign_deadline`` and ``make sar_deadline`` were not run on these
    circuits, so their records belong to the former ones.
 
    The conversion bench now converts these four inputs at every corner,

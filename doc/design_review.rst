@@ -257,8 +257,9 @@ given.
      - ss_cold, +2.5 LSB: S steps 0.6 ns before the U capacitors, and
        R is decided on that swing (511 for 514).
      - blocks the specification
-     - S moves with the first flash decision; SIGN and THERM buffered.
-     - ``conversion`` at +-2.5 and +-3.5 LSB.
+     - Each U pair moves on its comparator's decision and S on the first;
+       SIGN and THERM buffered.
+     - ``conversion`` at +-2.5 and +-3.5 LSB, printing the step left at R.
    * - H1
      - The CPU budget of 240 minutes lay below the floor of the measured
        levers: with the best setting the conversion bench alone needs

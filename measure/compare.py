@@ -50,6 +50,30 @@ def plate_before_comparisons(time, top_p, top_n, clock, lead_s=LEAD_S):
     return edges, np.interp(edges - lead_s, np.asarray(time, float), difference)
 
 
+def step_left_at_comparison(time, top_p, top_n, clock, enable, start, lead_s=LEAD_S):
+    """Top-plate difference still to settle at the first comparison after
+    start (V): top_p - top_n lead_s before that clock edge, less the same
+    lead_s before the first rising edge of enable after it, the edge that
+    starts the comparison's own step."""
+    time = np.asarray(time, float)
+    waves = [np.asarray(wave, float) for wave in (top_p, top_n, clock, enable)]
+    for wave in waves:
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise CompareError("a wave differs in length from time or is not a number")
+    top_p, top_n, clock, enable = waves
+    edges = rising_crossings(time, clock, 0.5 * float(np.max(clock)))
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise CompareError(f"no rising clock edge after {start:.4g} s")
+    steps = rising_crossings(time, enable, 0.5 * float(np.max(enable)))
+    steps = steps[steps > edges[0]]
+    if steps.size == 0:
+        raise CompareError(f"no step after the comparison at {edges[0]:.4g} s")
+    difference = top_p - top_n
+    at_edge, before_step = np.interp([edges[0] - lead_s, steps[0] - lead_s], time, difference)
+    return float(at_edge - before_step)
+
+
 def plate_shift(reference, candidate):
     """Largest change (V) of the plate difference before a comparison
     between two (edges, values) pairs, which must hold the same edges."""
