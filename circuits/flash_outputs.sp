@@ -85,6 +85,7 @@ XMPS4   s_en   nor_d  VDD    VDD    sg13_lv_pmos w=10u l=0.13u ng=1
 +        as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMPS5   s_en   nor_e  VDD    VDD    sg13_lv_pmos w=10u l=0.13u ng=1
 +        as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 4u NMOS, five in series: s_en falls only in track, when every NOR is high
 XMNS1   s_en   nor_a  ns1    VSS    sg13_lv_nmos w=4u l=0.13u ng=1
 +        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNS2   ns1    nor_b  ns2    VSS    sg13_lv_nmos w=4u l=0.13u ng=1

@@ -41,7 +41,7 @@ The features are listed below.
 * Tester mode that stops after the flash and shifts out the raw
   thermometer code and a redundancy-use flag (RED), so a production
   tester can find each flash threshold.
-* Analog power of 806.2 uW at tt (section 6).
+* Analog power of 812.2 uW at tt (section 6).
 
 2. Block diagram
 ================
@@ -186,8 +186,8 @@ Time (ns)  Edge     Action
 6          falling  Track ends and the flash phase starts. The top switches open, then the input TGs.
 6 to 8              Prepare. The flash samplers move to both reference sets and every CDAC plate floats.
 8          rising   The sign detector fires. Its held decision (SEL_H or SEL_L) fires the seven comparators.
-8 to 12             The flash latches drive each U capacitor, and S moves with the first flash decision.
-                    The flash step settles, except at 1.08 V on slow devices, where 1.6 mV (85 C) to 11.3 mV
+8 to 12             Each flash decision moves its U capacitors at once, and S moves with the first of them.
+                    The flash step settles, except at 1.08 V on slow devices, where 0.7 mV (85 C) to 3.9 mV
                     (-20 C) of it are left at R for inputs a few LSB from the sign threshold (section 10.3).
 10         falling  The flash phase ends and the SAR phase starts. R..D move to VCM.
 12         rising   The controller reads SIGN and THERM[7:1]. The SAR comparator makes decision R.
@@ -228,13 +228,16 @@ only while the clock is high, and an undecided sign is set positive at
 the fall, which the redundancy covers (design notes, section 3.12). An
 input of exactly 0 V converts to 511 at ss_cold and 512 at tt
 (``make sign_deadline``, run records, section 5). The flash decisions
-have no deadline yet and must have settled by the read at 12 ns. The
-S drivers are enabled by the first flash decision, so that S and the U
-capacitors move together (design notes, section 3.14).
-From the sign clock to the last flash decision the conversion bench
-measured 1.44 to 1.66 ns at tt and 2.52 to 3.08 ns at ss_cold, against
-1.1 ns in the timing budget (schematic with the extracted CDAC, CI run of
-0f4d978). The SAR comparator's R
+have no deadline yet and must have settled by the read at 12 ns. Each
+U pair moves on its comparator's two outputs, which stay low until it
+decides, and the S drivers are enabled by the first of the fourteen, so
+that S and the U capacitors move together (design notes, section 3.14).
+Should both outputs of a comparator be high, its drivers take VREFN and
+never connect VREFP to VREFN. From the sign clock to the last flash
+comparator's ready, two gates after its decision, the conversion bench
+measured 1.41 to 1.63 ns at tt and 2.49 to 3.05 ns at ss_cold, against 1.1 ns in the
+timing budget (schematic with the extracted CDAC, CI run of 23d9b83). The
+SAR comparator's R
 decision took 388.8 ps at tt and 774.5 ps at ss_cold, against 0.7 ns in
 the budget (``make sar_deadline``, run records, section 3).
 
@@ -306,8 +309,8 @@ flash_offset_sigma      max 8 mV         7.92 mV                      ss_cold   
 flash_in_range          max 100 %        45.97 %                      ss_cold        54.03 %         before       schematic                           CI    met
 sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
 cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
-tester_threshold        max 3 mV         more than 4 mV               ss_hot         below -1 mV     before       schematic, extracted CDAC           CI    open, 1.625 mV at tt, 0.375 mV at ss_cold, 2.625 mV at ff_hot
-analog_power            max 1000 uW      806.2 uW                     tt             193.8 uW                     schematic, extracted CDAC           CI    met
+tester_threshold        max 3 mV         3.375 mV                     ss_hot         -0.375 mV       before       schematic, extracted CDAC           CI    open, 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot
+analog_power            max 1000 uW      812.2 uW                     tt             187.8 uW                     schematic, extracted CDAC           CI    met
 model_sndr              min 54 dB        55.91 dB                     ff_hot         1.91 dB         after        model                               CI    met
 model_sndr_stretch      min 56 dB        55.91 dB                     ff_hot         -0.09 dB        after        model                               CI    missed at ff_hot, gates nothing
 model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
@@ -321,7 +324,7 @@ flash_overstress        max 0 V          0.10 V beyond VDD            ss_cold   
 flash_top_plate         min -0.3 V       -0.28 V                      ss_cold        0.02 V                       schematic                           CI    met
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 
-Every figure comes from the CI run of 0f4d978 (``.ci/run`` on a fresh
+Every figure comes from the CI run of 23d9b83 (``.ci/run`` on a fresh
 clone). The channel benches simulate the schematic with the extracted CDAC
 array. The first cdac_settling row is the channel's, and the second
 belongs to the drawn array's own configuration. Both simulate the
@@ -340,13 +343,13 @@ sg13g2_inv_1 and 50 fF on each core output.
 
 The analog power includes about 250 uW in the ladder and the charge of
 the controller's loads on the core outputs. The first
-conversion after reset in each transient reads 811 to 831 uW at tt, and
-the others 795 to 805 uW (design notes, section 4.3). The SAR preamplifier drew 176 uA at ss_cold to
+conversion after reset in each transient reads 814 to 836 uW at tt, and
+the others 802 to 817 uW (design notes, section 4.3). The SAR preamplifier drew 176 uA at ss_cold to
 197 uA at ff_hot in the CI run, 18 times the 10 uA of IBIAS as designed.
 
 The plot shows the top-plate difference through the conversion of an
 input 4.3 LSB above the sign threshold at tt (schematic with the extracted
-CDAC, CI run, drawn by ``doc/plots/plot_conversion.py``). The flash step
+CDAC, ``make plots`` on 23d9b83, drawn by ``doc/plots/plot_conversion.py``). The flash step
 is followed by seven SAR decisions, which bring the difference to within
 one LSB.
 
@@ -371,7 +374,7 @@ the ladder taps, the sign and flash thresholds and delays, the SAR
 comparator's offset, delay and .noise estimate, and the settling of the
 flash and SAR steps. Clock jitter is an assumption of 1 ps rms. The table
 gives the SNDR of a 4096-point coherent record (2031 cycles, 12.396 MHz)
-at each corner (CI run of 0f4d978).
+at each corner (CI run of 23d9b83).
 
 ==========  =========  =========  ===================
 Corner      SNDR (dB)  THD (dB)   Stretch (56 dB)
@@ -484,9 +487,9 @@ Figure                            Value         Run
 ================================  ============  ============================
 CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
 CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
-route violations                  0             CI run of 0f4d978
-worst setup slack, slow and fast  0.056 ns      CI run of 0f4d978
-worst hold slack, slow and fast   0.123 ns      CI run of 0f4d978
+route violations                  0             CI run of 23d9b83
+worst setup slack, slow and fast  0.056 ns      CI run of 23d9b83
+worst hold slack, slow and fast   0.123 ns      CI run of 23d9b83
 CLK rise to TRACK, slow corner    1.22 ns       flow bench, design notes 7.7
 ================================  ============  ============================
 
@@ -564,25 +567,25 @@ The table gives every entry of ``signoff/pending`` in plain words.
 Entry                     What is not verified
 ========================  ============================================================================================
 tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 1.625 mV at
-                          tt, 0.375 mV at ss_cold and 2.625 mV at ff_hot, but lies more than 4 mV above it at ss_hot,
-                          outside the bench's bracket. The tester-mode integration setting was validated on the former
-                          circuits only, where the tt and ff_hot figures were 0.25 to 0.5 mV below the reference's.
+                          tt, 0.125 mV at ss_cold and 2.375 mV at ff_hot, but lies 3.375 mV above it at ss_hot, over
+                          the 3 mV limit. The tester-mode integration setting was validated on former circuits only,
+                          where the tt and ff_hot figures were 0.25 to 0.5 mV below the reference's.
 flash_overstress          At full scale a gate of an unselected flash set sees up to 0.10 V beyond VDD, of which the
                           bench's own drivers put 0.05 to 0.09 V on the control gates.
 boot_rail_load            The seven flash comparators' input-gate RCs load the bootstrap rails, and their effect on the
                           CDAC switches' tracking and on model_sndr is not measured.
-flash_timing              At ss_cold the sign and flash take 2.5 to 3.1 ns from the sign clock against 1.1 ns in the
-                          budget. Every held input converts within 1 LSB at every corner, also 2.5 and 3.5 LSB from
-                          the sign threshold, but at 1.08 V on slow devices the flash step has not settled when R is
-                          decided at 12 ns. For those inputs 7.7 to 11.3 mV of top-plate difference are left at R at
-                          ss_cold (1.6 to 2.1 mV at ss_hot), on the side of the right decision, because S now moves
-                          after most U capacitors.
+flash_timing              At ss_cold the sign and flash take 2.5 to 3.1 ns from the sign clock to the last flash ready
+                          against 1.1 ns in the budget. Every held input converts within 1 LSB at every corner, also
+                          2.5 and 3.5 LSB from the sign threshold, but at 1.08 V on slow devices the flash step has not
+                          settled when R is decided at 12 ns. For the inputs 2.5 to 4.3 LSB from the sign threshold
+                          2.4 to 3.9 mV of top-plate difference are left at R at ss_cold (up to 5.3 mV, or 3 LSB, at
+                          the input) and up to 0.7 mV at ss_hot, on the side of the settled residue.
 model_flash_offsets       The model gives every flash comparator comparator 4's systematic offset from the
                           comparator-alone bench, with no random comparator offsets and without the channel's tap
                           settling (1.5 to 8.4 mV below nominal).
 decision_deadlines        The flash decisions have no deadline or default. A flash decision after the THERM read still
                           switches its capacitor, and the flash hold latches are not exclusive.
-ci_time                   CI took 4904 s against its 45-minute budget and 30-minute aim, mostly in flash_mc (232 CPU
-                          minutes), the conversion bench (154 CPU minutes) and the threshold bench's serial chain,
+ci_time                   CI took 4486 s against its 45-minute budget and 30-minute aim, mostly in flash_mc (208 CPU
+                          minutes), the conversion bench (153 CPU minutes) and the threshold bench's serial chain,
                           which starts after the last flash_mc sample.
 ========================  ============================================================================================

@@ -409,12 +409,15 @@ simulations at the corner named.
    circuits). Every gate that the S drivers put on SEL_H and SEL_L keeps
    its width, so ``flash_edges`` and ``flash_mc`` are unchanged.
 
-   The step at R has not settled at ss_cold. 3 mV at the top plates is
-   about 4 mV at the input through the array's top-plate share of 0.728
-   (``cdac_settle`` at ss_hot), inside the 5 mV that the flash error
-   budget gives a step still settling (architecture, section 6) but about
-   2 LSB. The SAR comparator decides R on the leftover's side, which for
-   these inputs is the side of the settled residue. What is left is the
+   The step at R has not settled at ss_cold. In the CI run of 23d9b83
+   the conversion bench left 2.4 to 3.9 mV at R at ss_cold for the inputs
+   2.5 to 4.3 LSB from the sign threshold, and up to 0.7 mV at ss_hot.
+   3.9 mV at the top plates is 5.3 mV, or 3 LSB, at the input through the
+   array's top-plate share of 0.728 (``cdac_settle`` at ss_hot), over the
+   5 mV that the flash error budget gives a step still settling
+   (architecture, section 6). The leftover lies on the side of the
+   settled residue for these inputs, so it pushes R toward the right
+   decision. What is left is the
    sign decision itself (1.3 ns from the sign clock at ss_cold for an
    input 2.5 LSB from the threshold), its hold latch (0.4 ns), the flash
    decision (0.8 ns) and the S plate's VREFP leg, whose time constant is

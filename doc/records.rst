@@ -281,8 +281,10 @@ their own. The table gives the source of each group of parameters.
    * - sign and flash thresholds, decision delays
      - the sign detector and comparator 4 alone, bisected together in
        five steps over 12 mV either side, then decisions 10 and 40 mV
-       above each threshold; the negative set takes the mirror of the
-       positive set's offset, and every comparator takes comparator 4's
+       above each threshold, timed from the sign clock to the held sign's
+       ready and from SEL_H to comparator 4's out, on which its U pair
+       moves; the negative set takes the mirror of the positive set's
+       offset, and every comparator takes comparator 4's
    * - SAR comparator offset and decision delay
      - the comparator alone, eight decisions within 2.9 mV either side at
        the top plates and eight more inside the bracket they leave
@@ -434,10 +436,11 @@ The INL steps by about 0.5 LSB every 64 codes, at each transition of R.
 The conversion bench converts its twelve held inputs on the model too,
 without kT/C, comparator noise, jitter or unit mismatch, which the
 transistor transient does not have. The table gives one run of
-the conversion bench at tt in the CI run of 0f4d978 (schematic with the
-extracted CDAC, S moving with the first flash decision, one
-``sg13g2_inv_1`` and 50 fF on each core output), 2343 s of simulator CPU
-with the model's block runs.
+the conversion bench at tt in the CI run of 23d9b83 (schematic with the
+extracted CDAC, each U pair moving on its comparator's decision and S on
+the first decision, one ``sg13g2_inv_1`` and 50 fF on each core output),
+2364 s of simulator CPU with the model's block runs. The CI run of
+0f4d978, with S and U on the flash readies, gave the same codes.
 
 .. list-table::
    :header-rows: 1

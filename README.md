@@ -28,7 +28,7 @@ netlist.
 
 The table follows the datasheet (`doc/datasheet.rst`, section 6) and gives
 each row of the specification with its worst figure from one run of
-`.ci/run` on a fresh clone of commit 0f4d978 (the run of section 2.2).
+`.ci/run` on a fresh clone of commit 23d9b83 (the run of section 2.2).
 Rows that name the extracted CDAC simulate the array's extracted netlist
 (capacitance only) inside the channel; every other block is a schematic
 with junction areas and estimated wire loads. Errors are after correction
@@ -38,12 +38,12 @@ unless the row says otherwise.
 |---|---|---|---|---|
 | conversion_typical: worst code error, twelve held inputs (4.3 LSB from the sign, +T1, -T4 and +T7 thresholds, 2.5 and 3.5 LSB either side of the sign threshold), tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
 | conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) and one sg13g2_inv_1 and 50 fF on each core output; the inputs 2.5 and 3.5 LSB from the sign threshold convert exactly at every corner | schematic, extracted CDAC | met |
-| analog_power at tt | 1000 uW | 806.2 uW (ladder about 250 uW, controller loads included) | schematic, extracted CDAC | met |
+| analog_power at tt | 1000 uW | 812.2 uW (ladder about 250 uW, controller loads included) | schematic, extracted CDAC | met |
 | flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.92 mV, fired on the channel's edges | schematic | met |
 | flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 45.97 % | schematic | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
-| tester_threshold, comparator 4, against the direct bench | 3 mV | 1.625 mV at tt, 0.375 mV at ss_cold, 2.625 mV at ff_hot, no figure at ss_hot (THERM[4] still 0 at 4 mV above the direct threshold, the end of the bench's bracket) | schematic, extracted CDAC | open |
+| tester_threshold, comparator 4, against the direct bench | 3 mV | 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot, 3.375 mV at ss_hot | schematic, extracted CDAC | open (missed at ss_hot) |
 | model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.91 (ff_hot) to 56.60 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
 | model_sndr_stretch (gates nothing) | 56 dB | 55.91 dB at ff_hot | model | missed at ff_hot |
 | model_agreement: worst code difference, twelve held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
@@ -58,22 +58,37 @@ with the parts that are not done yet: the deadlines and defaults of the
 flash decisions, the flash timing at ss_cold, the bootstrap rails' flash
 load, the model's flash offsets and the CI time. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis.
-The planted faults were all caught in the same run: driver_long_pmos (cdac_settling 6.46 ns), boost_source_on_ground (model_sndr 35.65 dB at ss_cold), red_interval_bound (one logic_bench failure) and s_track_slice (LVS of the array).
+The planted faults were all caught in the same run: driver_long_pmos (cdac_settling 6.50 ns), boost_source_on_ground (model_sndr 35.64 dB at ss_cold), red_interval_bound (one logic_bench failure) and s_track_slice (LVS of the array).
 
 flash_mc now fires its comparators on the edges of a block run of the
 clock gating and the sign detector, so the ladder taps still settle when
 the flash fires, as in the channel. Every flash threshold moved towards
 zero by 1.2 to 7.3 mV (design notes, section 4.5), and flash_offset_sigma
 rose from 7.52 mV (CI run of e493202, the bench's own edges) to 7.87 mV
-(CI run of b35b04e). On the present circuits (S enable and pin buffers,
-CI run of 0f4d978) it is 7.92 mV, 0.08 mV inside its limit. The change
-was not traced to one cause.
+(CI run of b35b04e). With S's enable and the pin buffers (CI run of
+0f4d978) it came to 7.92 mV, 0.08 mV inside its limit, and the change was
+not traced to one cause. The CI run of 23d9b83 gave 7.92 mV again: the
+drivers of the U pairs and S are not in the flash_mc deck, and the gates
+they put on SEL_H and SEL_L kept their widths.
 
-The tester-mode threshold moved when S was moved to the first flash
-decision: against the direct bench it is now 1.625 mV off at tt,
-0.375 mV at ss_cold and 2.625 mV at ff_hot (0.125, 1.625 and 0.375 mV in
-the CI run of b35b04e), still inside the 3 mV limit. The cause of the
-change was not isolated.
+The tester-mode threshold has moved with each change to the flash
+outputs. Against the direct bench it was 0.125, 1.625 and 0.375 mV off at
+tt, ss_cold and ff_hot in the CI run of b35b04e, 1.625, 0.375 and
+2.625 mV with S's enable at the first flash ready (0f4d978), and is now
+1.625, 0.125 and 2.375 mV with the U pairs moving on their decisions
+(23d9b83). At ss_hot the bench found no threshold inside its bracket
+before, and now finds one 3.375 mV off, over the 3 mV limit. The cause of
+these moves was not isolated.
+
+At 1.08 V on slow devices the flash step has not settled when R is
+decided. The conversion bench prints, for each held input, the top-plate
+difference at R less the same just before R's own step: in the CI run
+of 23d9b83 it is at most 3.9 mV at ss_cold (the inputs 2.5 to 4.3 LSB
+from the sign threshold; about 3 LSB at the input), 0.7 mV at ss_hot and
+under 0.1 mV at tt and ff_hot. Each U pair moves on its comparator's
+decision and S on the first decision, and every held input converts
+within 1 LSB, but the leftover at ss_cold stays open in `signoff/pending`
+(`flash_timing`).
 
 The channel has no feedback amplifier and no self-biased block: the SAR
 preamplifier mirrors the 10 uA of IBIAS. No stability or start-up row
@@ -123,7 +138,7 @@ them, so the comparator sees about 0.73 of the sampled signal at ss_hot
 ### 2.2 CPU time
 
 The table gives the simulator CPU that each bench printed in the CI run
-of 0f4d978, against the budget of the architecture (section 7, CPU
+of 23d9b83, against the budget of the architecture (section 7, CPU
 minutes as printed under full load). One run of the conversion bench is
 three transients of four back-to-back conversions and the model's block
 runs on the same inputs. The channel transients run gear at reltol 1e-3,
@@ -131,29 +146,29 @@ with xtrtol 7 for the held inputs (design notes, section 5.4).
 
 | Bench | CPU | Budget | Note |
 |---|---|---|---|
-| conversion, four corners | 9227 s (154 min): 2157 to 2417 s a corner | 110 min | twelve held inputs and the controller's loads; misses its budget (93 min with eight inputs in the CI run of b35b04e) |
-| threshold, four corners | 6095 s (102 min): 1457 to 1584 s a corner | 50 min | one tester-mode transient for the edges, eight direct runs, then a serial search of five steps in 4 mV either side of the direct threshold; misses its budget |
-| flash_mc, 30 samples at ss_cold | 13913 s (232 min): 430 to 513 s a sample | 100 min | eight runs a sample in one ngspice session, on the channel's edges (design notes, section 4.5); misses its budget |
-| model_sndr, four corners | 614 s: 152 to 155 s a corner, 138 to 142 s of it in block runs | 40 min with its fault, the logic bench, the flow and the other faults | its planted fault reruns it at every corner |
-| flow | 227 s | (in the 40 above) | two cores |
-| logic_bench | 2.0 s | (in the 40 above) | one Icarus run |
-| cdac configuration | 123 s for its rows, 12 s of DRC, 8 s for its fault (wall) | 10 min | `signoff run signoff/cdac.toml` |
+| conversion, four corners | 9206 s (153 min): 2155 to 2382 s a corner | 110 min | twelve held inputs and the controller's loads; misses its budget (93 min with eight inputs in the CI run of b35b04e) |
+| threshold, four corners | 5218 s (87 min): 1256 to 1343 s a corner | 50 min | one tester-mode transient for the edges, eight direct runs, then a serial search of five steps in 4 mV either side of the direct threshold; misses its budget |
+| flash_mc, 30 samples at ss_cold | 12461 s (208 min): 345 to 496 s a sample | 100 min | eight runs a sample in one ngspice session, on the channel's edges (design notes, section 4.5); misses its budget |
+| model_sndr, four corners | 452 s: 101 to 129 s a corner, 92 to 115 s of it in block runs | 40 min with its fault, the logic bench, the flow and the other faults | its planted fault reruns it at every corner |
+| flow | 164 s | (in the 40 above) | two cores |
+| logic_bench | 1.2 s | (in the 40 above) | one Icarus run |
+| cdac configuration | 151 s for its rows, 13 s of DRC, 8 s for its fault (wall) | 10 min | `signoff run signoff/cdac.toml` |
 
-A whole CI run (`.ci/run` on a fresh clone of 0f4d978 with an empty HOME)
-took 4904 s (82 minutes) of wall time on the 8-core machine,
+A whole CI run (`.ci/run` on a fresh clone of 23d9b83 with an empty HOME)
+took 4486 s (75 minutes) of wall time on the 8-core machine,
 against the 45-minute budget and the 30-minute aim. The four conversion
 corners had finished 29 minutes into the run and the last flash_mc
-sample 56 minutes in. `signoff run` starts the benches in the order of
+sample 52 minutes in. `signoff run` starts the benches in the order of
 the rows, so the threshold bench, a serial chain, ran after the flash_mc
-samples and ended 78 minutes in (design notes, section 5.5). The planted
-faults took 229 s. flash_mc, threshold and conversion miss their
+samples and ended 71 minutes in (design notes, section 5.5). The planted
+faults took 209 s. flash_mc, threshold and conversion miss their
 budgets, and CI its budget and aim with them. This stands in
 `signoff/pending` as `ci_time`.
 
 The plot below shows the top-plate difference through the conversion of
 +4.3 LSB at tt (schematic with the extracted CDAC, drawn by
-`doc/plots/plot_conversion.py` from the conversion at tt of the CI run of
-0f4d978): the
+`doc/plots/plot_conversion.py` from `signoff sim signoff/logfoldsar.toml
+conversion --corner tt` on 23d9b83, as `make plots` runs it): the
 flash step, then seven SAR decisions that bring the difference to within
 one LSB.
 
