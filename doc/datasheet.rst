@@ -226,7 +226,7 @@ The sign decision is frozen at the fall of its clock. Its two held
 outputs form one exclusive latch, which the comparator's outputs can set
 only while the clock is high, and an undecided sign is set positive at
 the fall, which the redundancy covers (design notes, section 3.12). An
-input of exactly 0 V converts to 511 at ss_cold and 512 at tt
+input of exactly 0 V converts to 512 at ss_cold and at tt
 (``make sign_deadline``, run records, section 5). The flash decisions
 have no deadline yet and must have settled by the read at 12 ns. Each
 U pair moves on its comparator's two outputs, which stay low until it
@@ -238,8 +238,9 @@ comparator's ready, two gates after its decision, the conversion bench
 measured 1.41 to 1.63 ns at tt and 2.49 to 3.05 ns at ss_cold, against 1.1 ns in the
 timing budget (schematic with the extracted CDAC, CI run of 23d9b83). The
 SAR comparator's R
-decision took 388.8 ps at tt and 774.5 ps at ss_cold, against 0.7 ns in
-the budget (``make sar_deadline``, run records, section 3).
+decision took 458.1 ps at tt and 791.9 ps at ss_cold with the
+controller's load on its outputs, against 0.7 ns in the budget (``make
+sar_deadline``, run records, section 3).
 
 5.2 Code
 --------

@@ -427,8 +427,8 @@ simulations at the corner named.
    prints the step left at R for every held input (``step_left_at_r_mv``,
    the top-plate difference at R less the same just before R's own
    step), and ``signoff/pending`` (``flash_timing``) gives its figures.
-   ``make sign_deadline`` and ``make sar_deadline`` were not run on these
-   circuits, so their records belong to the former ones.
+   ``make sign_deadline`` and ``make sar_deadline`` on these circuits
+   kept every conversion within 1 LSB (run records, sections 3 and 5).
 
    The conversion bench now converts these four inputs at every corner,
    and every channel deck loads SIGN, THERM[7:1], CMP_P, CMP_N and

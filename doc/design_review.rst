@@ -214,7 +214,7 @@ given.
        fall); ``logic_bench`` (no ready for R, B4, B2, B0 and L around the
        model); ``make sar_deadline`` at tt and ss_cold (1 LSB, no row,
        outside CI); ``make sign_deadline`` at tt and ss_cold (exactly
-       0 V converts to 512 and 511, inputs timed either side of the
+       0 V converts to 512 at both, inputs timed either side of the
        deadline within 1 LSB, held and held_b never both high; no row,
        outside CI, run records section 5). The flash part is open in
        ``signoff/pending`` (``decision_deadlines``).

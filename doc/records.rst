@@ -211,10 +211,11 @@ of its clock, then about 50 ps after it. The regeneration time constant
 of the SAR comparator alone is 28.1 ps at tt and 103.6 ps at ss_cold, and
 at tt the decision time stops growing at about 530 ps even at 0.1 uV, so
 the clock is moved rather than the input. The table gives one run at each
-corner on the schematic CDAC array, with a controller that still had a
-deadline register on the L bit, which drove nothing and was then removed.
-It was not repeated with the controller's load on CMP_P, CMP_N and
-CMP_READY (design notes, section 3.14).
+corner (``make sar_deadline`` on 2c1e2e7, schematic with the extracted
+CDAC, one ``sg13g2_inv_1`` and 50 fF on each core output, each U pair
+moving on its comparator's decision). A former run on the schematic CDAC
+array, without those loads, timed the R decision at 388.8 ps at tt and
+774.5 ps at ss_cold and gave codes 576 and 575 at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -226,21 +227,22 @@ CMP_READY (design notes, section 3.14).
      - Worst error (LSB)
      - CPU (s)
    * - tt
-     - 388.8
-     - code 576, error 0
+     - 458.1
+     - code 577, error +1
      - code 575, error -1 (default taken)
      - 1
-     - 940
+     - 351
    * - ss_cold
-     - 774.5
+     - 791.9
      - code 576, error 0
      - code 575, error -1 (default taken)
      - 1
-     - 921
+     - 328
 
 Both conversions stay within the 2 LSB of the conversion row. The bench
-has no row, because the two corners cost about 31 CPU minutes against the
-10 CPU minutes that the plan gives all deadline runs in CI.
+has no row, because the two corners cost about 11 CPU minutes (31 in the
+former run, at the reference integration setting) against the 10 CPU
+minutes that the plan gives all deadline runs in CI.
 
 
 4. Channel model (``model_sndr`` and ``make model_record``)
@@ -526,12 +528,15 @@ is kept and the high time of the flash clock cycle is moved instead,
 which happened at tt. The whole channel then converts 0 V and the early
 input in one transient, and the late input and 0 V in a second. The
 inputs are negative, so a sign left to the default (positive) is the
-wrong one. The table gives one run at each corner (``signoff sim
-signoff/logfoldsar.toml sign_deadline``, schematic with the extracted
-CDAC). The runs were made before the phase latches and the flash
-handover (design notes, sections 7.7 and 3.13) were joined with the
-sign deadline, and were not repeated after them, nor after the S
-enable and the pin buffers of section 3.14 of the design notes.
+wrong one. The table gives one run at each corner (``make
+sign_deadline`` on 2c1e2e7, schematic with the extracted CDAC, one
+``sg13g2_inv_1`` and 50 fF on each core output, each U pair moving on
+its comparator's decision and S on the first). The bench prints the
+sign clock to the held sign at 779 ps at tt and 1378 ps at ss_cold. A
+former run, before the phase latches, the flash handover and the changes
+of section 3.14 of the design notes, gave 0 V as 512 at tt and 511 at
+ss_cold, and the early and late inputs as 512 at tt and 511 at ss_cold,
+at 2335 and 2434 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -544,22 +549,22 @@ enable and the pin buffers of section 3.14 of the design notes.
      - 173.4
    * - Early input (uV), flash clock high (ps)
      - -31.6, 914
-     - -60.8, 2018
+     - -60.8, 2016
    * - Late input (uV), flash clock high (ps)
-     - -31.6, 815
-     - -34.1, 2018
+     - -31.6, 814
+     - -34.1, 2016
    * - 0 V, first in its transient: code (ideal 512)
      - 512, decided 1.0 ns before the fall
-     - 511, default 541 ps after the fall
+     - 512, default 546 ps after the fall
    * - Early input: code (ideal 511)
-     - 512, default (raw decision 70 ps before the fall)
-     - 511, default (raw decision 87 ps before the fall)
+     - 512, default (raw decision 51 ps before the fall)
+     - 512, default (raw decision 36 ps after the fall)
    * - Late input: code (ideal 511)
-     - 512, default (raw decision 9 ps after the fall)
-     - 511, default (raw decision 15 ps before the fall)
+     - 512, default (raw decision 44 ps after the fall)
+     - 512, default (raw decision 157 ps after the fall)
    * - 0 V after the late input: code (ideal 512)
-     - 512, held_b 0.85 ns before the fall
-     - 511, default (raw decision 87 ps after the fall)
+     - 512, held_b 0.82 ns before the fall
+     - 512, default 554 ps after the fall
    * - Worst error (LSB)
      - 1
      - 1
@@ -567,8 +572,8 @@ enable and the pin buffers of section 3.14 of the design notes.
      - 0
      - 0
    * - Simulator CPU (s)
-     - 2335
-     - 2434
+     - 538
+     - 519
 
 Every conversion stays within the 2 LSB of the conversion row, and held
 and held_b are never both above VDD/2. None of the placed raw decisions
