@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * The plate goes to VREFP while en and hi are high, to VREFN while en and lo
-* are high, and floats otherwise. hi and lo come from an exclusive latch and
-* stay low until it decides; a U pair ties en high and moves on its
+* are high, and floats otherwise; with both high it takes VREFN. hi and lo
+* stay low until their latch decides; a U pair ties en high and moves on its
 * comparator's out and out_b at once, S waits for en. Leg widths and the
 * decode width wd are set at the instance. Defaults suit one 32 Cu unary
 * group.

@@ -239,8 +239,8 @@ measured 1.41 to 1.63 ns at tt and 2.49 to 3.05 ns at ss_cold, against 1.1 ns in
 timing budget (schematic with the extracted CDAC, CI run of 23d9b83). The
 SAR comparator's R
 decision took 458.1 ps at tt and 791.9 ps at ss_cold with the
-controller's load on its outputs, against 0.7 ns in the budget (``make
-sar_deadline``, run records, section 3).
+controller's load on its outputs, against 0.7 ns in the budget, which
+ss_cold misses by 92 ps (``make sar_deadline``, run records, section 3).
 
 5.2 Code
 --------
