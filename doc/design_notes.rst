@@ -855,12 +855,19 @@ ss_hot on the extracted array unless stated otherwise.
    those units lack the fringe from the strip beyond their plates. The
    strips now run 0.53 um past the end plates, for which the row pitch
    went from 3.5 to 4.0 um to keep the TopMetal1 space to the dummy ring.
-   R is still 0.84 % low (0.27 LSB), and the rows next to it (S) a little
+   R is still 0.85 % low (0.27 LSB), and the rows next to it (S) a little
    high.
 
 6.6 TopVia2 enclosure
-   The TopMetal2 stubs first started 0.55 um from the centre of the
-   TopVia2, which left 0.1 um of enclosure against the 0.5 um of TV2.d.
+   TopVia2 needs 0.5 um of TopMetal2 around it (TV2.d). A stub drawn from
+   the via's centre leaves the inner half of the via outside TopMetal2,
+   and the kit's KLayout deck does not flag it: its enclosure check
+   measures only where a TopMetal2 edge faces the via from outside. Each
+   stub now starts 0.95 um inside the array from the via's centre (half
+   the 0.9 um via and the 0.5 um enclosure), and ``tests/test_layout.py``
+   draws the array and fails on any via piece outside either layer that
+   the via joins. The extra TopMetal2 over the end rows moves R from
+   0.842 % to 0.854 % light on the P side (``measure.weights``).
 
 6.7 Codes on the extracted array
    With the extracted array in the channel, the comparator sees 0.73 of

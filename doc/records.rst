@@ -373,7 +373,9 @@ for kT/C.
 The SNDR at tt was split by rerunning the model with effects left out.
 Ideal parameters give 60.96 dB. The extracted array's weights and
 top-plate capacitance alone give 58.56 dB, because R is 0.84 % light
-and the code steps at its transitions are short by about 0.5 LSB. Unit
+and the code steps at its transitions are short by about 0.5 LSB. The
+split was run on an extraction with R 0.842 % light; the present array's
+R is 0.854 % light, and the split was not run again on it. Unit
 mismatch brings this to 57.18 dB and noise without mismatch to
 57.44 dB. Settling leaves no measurable part at tt.
 

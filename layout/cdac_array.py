@@ -27,6 +27,8 @@ BUS_FIRST  = 3.8            # innermost bus, from the dummy centre
 BUS_PITCH  = 2.0
 BUS_HALF   = 0.2
 SPINE      = (3.0, 5.4)     # TopMetal2 spine, from the dummy centre
+TV2        = 0.9            # TopVia2, its one size (TV2.a)
+TV2_ENC    = 0.5            # TopMetal1 and TopMetal2 around it (TV2.c, TV2.d)
 
 LAYERS = {
     "Metal1": (8, 0),     "Via1": (19, 0),      "Metal2": (10, 0),
@@ -182,11 +184,13 @@ def main():
         x = x_of(column)
         box(top, metal, x - STRIP, y_of(0) - STRIP_END, x + STRIP, y_of(ROWS - 1) + STRIP_END)
         if side_of(column) == "p":
-            end, spine = y_of(ROWS - 1), upper + SPINE[1]
+            end, spine, sign = y_of(ROWS - 1), upper + SPINE[1], 1
         else:
-            end, spine = y_of(0), bottom - SPINE[1]
-        square(top, layer["TopVia2"], x, end, 0.9)
-        box(top, layer["TopMetal2"], x - 1.0, end, x + 1.0, spine)
+            end, spine, sign = y_of(0), bottom - SPINE[1], -1
+        # The stub starts past the via's inner edge by the full enclosure,
+        # so the whole via lies inside TopMetal2.
+        square(top, layer["TopVia2"], x, end, TV2)
+        box(top, layer["TopMetal2"], x - 1.0, end - sign * (TV2 / 2 + TV2_ENC), x + 1.0, spine)
 
     for side, sign, edge in (("p", 1, upper), ("n", -1, bottom)):
         stubs = [x_of(c) for c in range(COLUMNS) if side_of(c) == side]

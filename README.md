@@ -117,18 +117,18 @@ after `signoff extract signoff/cdac.toml cdac_array`.
 
 | Group | P (fF) | N (fF) | P error (%) | N error (%) |
 |---|---|---|---|---|
-| S | 548.95 | 548.94 | +0.079 | +0.105 |
-| U1 to U6 | 78.35 to 78.36 | 78.33 to 78.34 | -0.010 to -0.001 | -0.011 to -0.001 |
-| U7 | 78.48 | 78.45 | +0.148 | +0.148 |
-| R | 77.70 | 77.69 | -0.842 | -0.830 |
-| B4 | 39.10 | 39.07 | -0.204 | -0.245 |
-| B3 | 19.60 | 19.57 | +0.038 | -0.071 |
+| S | 548.95 | 548.94 | +0.080 | +0.105 |
+| U1 to U6 | 78.35 to 78.36 | 78.33 to 78.34 | -0.010 to 0.000 | -0.010 to -0.001 |
+| U7 | 78.48 | 78.46 | +0.152 | +0.152 |
+| R | 77.69 | 77.68 | -0.854 | -0.842 |
+| B4 | 39.10 | 39.07 | -0.203 | -0.244 |
+| B3 | 19.60 | 19.57 | +0.039 | -0.071 |
 | B2 | 9.86 | 9.81 | +0.623 | +0.176 |
-| B1 | 4.98 | 4.94 | +1.592 | +0.869 |
-| B0 | 2.49 | 2.47 | +1.499 | +0.962 |
-| D | 2.49 | 2.47 | +1.684 | +0.777 |
+| B1 | 4.98 | 4.94 | +1.592 | +0.870 |
+| B0 | 2.49 | 2.47 | +1.500 | +0.962 |
+| D | 2.49 | 2.47 | +1.685 | +0.777 |
 
-R lies in the outermost rows and is 0.84 % (0.27 LSB) light. The top
+R lies in the outermost rows and is 0.85 % (0.27 LSB) light. The top
 plates carry 66.4 fF (P) and 48.2 fF (N) to ground and 68.5 fF between
 them, so the comparator sees about 0.73 of the sampled signal at ss_hot
 (0.80 on the schematic array).
@@ -189,6 +189,7 @@ failure stands in `signoff/pending`.
 | Icarus Verilog | the controller's unit testbench, its bench around the model, and the channel model |
 | OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD | the controller from RTL to routing (`make flow`) |
 | KLayout | drawing the CDAC array |
+| Python module klayout | the array's via test (tests/test_layout.py) |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests |
 | matplotlib | the plots of `make plots` and `make model_record` (not needed by CI) |
