@@ -41,7 +41,7 @@ The features are listed below.
 * Tester mode that stops after the flash and shifts out the raw
   thermometer code and a redundancy-use flag (RED), so a production
   tester can find each flash threshold.
-* Analog power of 812.2 uW at tt (section 6).
+* Analog power of 812.4 uW at tt (section 6).
 
 2. Block diagram
 ================
@@ -236,7 +236,7 @@ Should both outputs of a comparator be high, its drivers take VREFN and
 never connect VREFP to VREFN. From the sign clock to the last flash
 comparator's ready, two gates after its decision, the conversion bench
 measured 1.41 to 1.63 ns at tt and 2.49 to 3.05 ns at ss_cold, against 1.1 ns in the
-timing budget (schematic with the extracted CDAC, CI run of 23d9b83). The
+timing budget (schematic with the extracted CDAC, CI run of 4c5dfdb). The
 SAR comparator's R
 decision took 458.1 ps at tt and 791.9 ps at ss_cold with the
 controller's load on its outputs, against 0.7 ns in the budget, which
@@ -310,11 +310,11 @@ flash_offset_sigma      max 8 mV         7.92 mV                      ss_cold   
 flash_in_range          max 100 %        45.97 %                      ss_cold        54.03 %         before       schematic                           CI    met
 sar_comparator_noise    max 0.6 mV rms   0.31 mV rms                  ff_hot         0.29 mV rms                  schematic, .noise estimate          CI    met
 cdac_settling           max 2.5 ns       2.29 ns                      ss_hot         0.21 ns                      extracted CDAC                      CI    met
-tester_threshold        max 3 mV         3.375 mV                     ss_hot         -0.375 mV       before       schematic, extracted CDAC           CI    open, 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot
-analog_power            max 1000 uW      812.2 uW                     tt             187.8 uW                     schematic, extracted CDAC           CI    met
-model_sndr              min 54 dB        55.91 dB                     ff_hot         1.91 dB         after        model                               CI    met
-model_sndr_stretch      min 56 dB        55.91 dB                     ff_hot         -0.09 dB        after        model                               CI    missed at ff_hot, gates nothing
-model_agreement         max 2 LSB        1 LSB                        every corner   1 LSB           after        model against the schematic         CI    met
+tester_threshold        max 3 mV         3.625 mV                     ss_hot         -0.625 mV       before       schematic, extracted CDAC           CI    open, 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot
+analog_power            max 1000 uW      812.4 uW                     tt             187.6 uW                     schematic, extracted CDAC           CI    met
+model_sndr              min 54 dB        55.86 dB                     ff_hot         1.86 dB         after        model                               CI    met
+model_sndr_stretch      min 56 dB        55.86 dB                     ff_hot         -0.14 dB        after        model                               CI    missed at ff_hot, gates nothing
+model_agreement         max 2 LSB        1 LSB                        three corners  1 LSB           after        model against the schematic         CI    met, 0 LSB at ss_cold
 logic_bench             max 0 failures   0                            tt             0                            model, controller RTL               CI    met
 logic_reset             max 0 unknown    0                            tt             0                            controller RTL                      CI    met
 flow_violations         max 0            0                            slow, fast     0                            routed controller                   CI    met
@@ -325,7 +325,7 @@ flash_overstress        max 0 V          0.10 V beyond VDD            ss_cold   
 flash_top_plate         min -0.3 V       -0.28 V                      ss_cold        0.02 V                       schematic                           CI    met
 ======================  ===============  ===========================  =============  ==============  ===========  ==================================  ====  =========================================
 
-Every figure comes from the CI run of 23d9b83 (``.ci/run`` on a fresh
+Every figure comes from the CI run of 4c5dfdb (``.ci/run`` on a fresh
 clone). The channel benches simulate the schematic with the extracted CDAC
 array. The first cdac_settling row is the channel's, and the second
 belongs to the drawn array's own configuration. Both simulate the
@@ -344,7 +344,7 @@ sg13g2_inv_1 and 50 fF on each core output.
 
 The analog power includes about 250 uW in the ladder and the charge of
 the controller's loads on the core outputs. The first
-conversion after reset in each transient reads 814 to 836 uW at tt, and
+conversion after reset in each transient reads 817 to 836 uW at tt, and
 the others 802 to 817 uW (design notes, section 4.3). The SAR preamplifier drew 176 uA at ss_cold to
 197 uA at ff_hot in the CI run, 18 times the 10 uA of IBIAS as designed.
 
@@ -375,15 +375,15 @@ the ladder taps, the sign and flash thresholds and delays, the SAR
 comparator's offset, delay and .noise estimate, and the settling of the
 flash and SAR steps. Clock jitter is an assumption of 1 ps rms. The table
 gives the SNDR of a 4096-point coherent record (2031 cycles, 12.396 MHz)
-at each corner (CI run of 23d9b83).
+at each corner (CI run of 4c5dfdb).
 
 ==========  =========  =========  ===================
 Corner      SNDR (dB)  THD (dB)   Stretch (56 dB)
 ==========  =========  =========  ===================
-tt          56.35      -66.51     met
-ss_hot      56.18      -66.41     met
-ss_cold     56.60      -66.63     met
-ff_hot      55.91      -66.80     missed
+tt          56.30      -66.58     met
+ss_hot      56.16      -66.44     met
+ss_cold     56.55      -66.63     met
+ff_hot      55.86      -66.78     missed
 ==========  =========  =========  ===================
 
 The noise and distortion budget of the architecture (section 6) allows
@@ -489,9 +489,9 @@ Figure                            Value         Run
 ================================  ============  ============================
 CMP_READY to DAC_EN, slow corner  0.83 ns       flow bench, design notes 7.1
 CMP_READY gate at drive 2         0.19 ns       flow bench, design notes 7.5
-route violations                  0             CI run of 23d9b83
-worst setup slack, slow and fast  0.056 ns      CI run of 23d9b83
-worst hold slack, slow and fast   0.123 ns      CI run of 23d9b83
+route violations                  0             CI run of 4c5dfdb
+worst setup slack, slow and fast  0.056 ns      CI run of 4c5dfdb
+worst hold slack, slow and fast   0.123 ns      CI run of 4c5dfdb
 CLK rise to TRACK, slow corner    1.22 ns       flow bench, design notes 7.7
 ================================  ============  ============================
 
@@ -569,7 +569,7 @@ The table gives every entry of ``signoff/pending`` in plain words.
 Entry                     What is not verified
 ========================  ============================================================================================
 tester_threshold          Comparator 4's threshold found in tester mode agrees with the direct bench within 1.625 mV at
-                          tt, 0.125 mV at ss_cold and 2.375 mV at ff_hot, but lies 3.375 mV above it at ss_hot, over
+                          tt, 0.125 mV at ss_cold and 2.375 mV at ff_hot, but lies 3.625 mV above it at ss_hot, over
                           the 3 mV limit. The tester-mode integration setting was validated on former circuits only,
                           where the tt and ff_hot figures were 0.25 to 0.5 mV below the reference's.
 flash_overstress          At full scale a gate of an unselected flash set sees up to 0.10 V beyond VDD, of which the
@@ -587,7 +587,7 @@ model_flash_offsets       The model gives every flash comparator comparator 4's 
                           settling (1.5 to 8.4 mV below nominal).
 decision_deadlines        The flash decisions have no deadline or default. A flash decision after the THERM read still
                           switches its capacitor, and the flash hold latches are not exclusive.
-ci_time                   CI took 4486 s against its 45-minute budget and 30-minute aim, mostly in flash_mc (208 CPU
-                          minutes), the conversion bench (153 CPU minutes) and the threshold bench's serial chain,
-                          which starts after the last flash_mc sample.
+ci_time                   CI took 2816 s (CI run of 4c5dfdb) against its 45-minute budget and 30-minute aim, mostly
+                          in flash_mc (135 CPU minutes against 100) and the threshold bench's serial chain (61 CPU
+                          minutes against 50), which starts after the last flash_mc sample.
 ========================  ============================================================================================

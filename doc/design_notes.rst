@@ -409,8 +409,8 @@ simulations at the corner named.
    circuits). Every gate that the S drivers put on SEL_H and SEL_L keeps
    its width, so ``flash_edges`` and ``flash_mc`` are unchanged.
 
-   The step at R has not settled at ss_cold. In the CI run of 23d9b83
-   the conversion bench left 2.4 to 3.9 mV at R at ss_cold for the inputs
+   The step at R has not settled at ss_cold. In the CI runs of 23d9b83
+   and 4c5dfdb the conversion bench left 2.4 to 3.9 mV at R at ss_cold for the inputs
    2.5 to 4.3 LSB from the sign threshold, and up to 0.7 mV at ss_hot.
    3.9 mV at the top plates is 5.3 mV, or 3 LSB, at the input through the
    array's top-plate share of 0.728 (``cdac_settle`` at ss_hot), over the

@@ -271,7 +271,7 @@ given.
        ``ci_time`` until the control logic is made leaner. flash_mc takes
        its edges from a block run of the clock gating and the sign
        detector, not from a channel transient.
-     - The README's CPU table from the CI run of 23d9b83: conversion
-       153, threshold 87 and flash_mc 208 CPU minutes; CI took
-       75 minutes, because the threshold chain starts after the
+     - The README's CPU table from the CI run of 4c5dfdb: conversion
+       83, threshold 61 and flash_mc 135 CPU minutes; CI took
+       47 minutes, because the threshold chain starts after the
        last flash_mc sample (design notes, section 5.5).

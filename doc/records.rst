@@ -304,7 +304,10 @@ The table gives ``signoff sim signoff/logfoldsar.toml model_sndr`` at each
 corner, on the schematic blocks with the extracted CDAC array: 2031
 cycles in 4096 conversions (12.396 MHz) at -1 dBFS. With 8192 conversions
 the SNDR at ss_hot came out 0.18 dB higher (56.13 dB), and holding the
-sine in 20 ps steps in place of 100 ps moved it by 0.01 dB.
+sine in 20 ps steps in place of 100 ps moved it by 0.01 dB. These runs were made
+on an earlier drawing of the array, whose R was 0.842 % light against
+0.854 % now; the CI run of 4c5dfdb, on the present array, gives 56.30 (tt), 56.16 (ss_hot), 56.55 (ss_cold) and 55.86
+(ff_hot) dB.
 
 .. list-table::
    :header-rows: 1
@@ -440,11 +443,12 @@ The INL steps by about 0.5 LSB every 64 codes, at each transition of R.
 The conversion bench converts its twelve held inputs on the model too,
 without kT/C, comparator noise, jitter or unit mismatch, which the
 transistor transient does not have. The table gives one run of
-the conversion bench at tt in the CI run of 23d9b83 (schematic with the
+the conversion bench at tt in the CI run of 4c5dfdb (schematic with the
 extracted CDAC, each U pair moving on its comparator's decision and S on
 the first decision, one ``sg13g2_inv_1`` and 50 fF on each core output),
-2364 s of simulator CPU with the model's block runs. The CI run of
-0f4d978, with S and U on the flash readies, gave the same codes.
+1262 s of simulator CPU with the model's block runs. The CI runs of
+23d9b83 and of 0f4d978, with S and U on the flash readies in the
+latter, gave the same codes.
 
 .. list-table::
    :header-rows: 1
@@ -502,8 +506,9 @@ the first decision, one ``sg13g2_inv_1`` and 50 fF on each core output),
      - 515
      - 515
 
-``model_delta_lsb`` is 1 at tt (limit 2). At ss_cold, ss_hot and
-ff_hot the same run also gave 1, on +T1-4.3 at each of them and on
+``model_delta_lsb`` is 1 at tt (limit 2). The same run gave 1 at
+ss_hot (+T1+4.3) and ff_hot (+T1-4.3 and +T1+4.3) and 0 at ss_cold; the
+CI run of 23d9b83 gave 1 at all three, on +T1-4.3 at each of them and on
 +T1+4.3 at ss_hot.
 
 4.4 Planted fault

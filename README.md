@@ -28,7 +28,7 @@ netlist.
 
 The table follows the datasheet (`doc/datasheet.rst`, section 6) and gives
 each row of the specification with its worst figure from one run of
-`.ci/run` on a fresh clone of commit 23d9b83 (the run of section 2.2).
+`.ci/run` on a fresh clone of commit 4c5dfdb (the run of section 2.2).
 Rows that name the extracted CDAC simulate the array's extracted netlist
 (capacitance only) inside the channel; every other block is a schematic
 with junction areas and estimated wire loads. Errors are after correction
@@ -38,15 +38,15 @@ unless the row says otherwise.
 |---|---|---|---|---|
 | conversion_typical: worst code error, twelve held inputs (4.3 LSB from the sign, +T1, -T4 and +T7 thresholds, 2.5 and 3.5 LSB either side of the sign threshold), tt | 2 LSB | 1 LSB | schematic, extracted CDAC | met |
 | conversion: the same at every corner | 2 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_hot, with the routed controller's delays (1.25 ns from CLK to the phases, 0.9 ns from a comparator edge to DAC_EN) and one sg13g2_inv_1 and 50 fF on each core output; the inputs 2.5 and 3.5 LSB from the sign threshold convert exactly at every corner | schematic, extracted CDAC | met |
-| analog_power at tt | 1000 uW | 812.2 uW (ladder about 250 uW, controller loads included) | schematic, extracted CDAC | met |
+| analog_power at tt | 1000 uW | 812.4 uW (ladder about 250 uW, controller loads included) | schematic, extracted CDAC | met |
 | flash_offset_sigma, comparator 4, 30 samples at ss_cold (before correction) | 8 mV | 7.92 mV, fired on the channel's edges | schematic | met |
 | flash_in_range, 30 samples at ss_cold (before correction) | 100 % | 45.97 % | schematic | met |
 | sar_comparator_noise (estimate from .noise) | 0.6 mV rms | 0.21 (ss_cold) to 0.31 (ff_hot) mV rms | schematic | met |
 | cdac_settling at ss_hot | 2.5 ns | 2.29 ns | extracted CDAC | met |
-| tester_threshold, comparator 4, against the direct bench | 3 mV | 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot, 3.375 mV at ss_hot | schematic, extracted CDAC | open (missed at ss_hot) |
-| model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.91 (ff_hot) to 56.60 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
-| model_sndr_stretch (gates nothing) | 56 dB | 55.91 dB at ff_hot | model | missed at ff_hot |
-| model_agreement: worst code difference, twelve held inputs | 2 LSB | 1 LSB at every corner | model against schematic with extracted CDAC | met |
+| tester_threshold, comparator 4, against the direct bench | 3 mV | 1.625 mV at tt, 0.125 mV at ss_cold, 2.375 mV at ff_hot, 3.625 mV at ss_hot | schematic, extracted CDAC | open (missed at ss_hot) |
+| model_sndr: SNDR at 12.396 MHz and -1 dBFS | 54 dB | 55.86 (ff_hot) to 56.55 (ss_cold) dB | model, parameters from schematic blocks and the extracted CDAC | met |
+| model_sndr_stretch (gates nothing) | 56 dB | 55.86 dB at ff_hot | model | missed at ff_hot |
+| model_agreement: worst code difference, twelve held inputs | 2 LSB | 1 LSB at tt, ss_hot and ff_hot, 0 at ss_cold | model against schematic with extracted CDAC | met |
 | logic_bench: failures of the controller's bench around the model | 0 | 0 | model at ideal parameters, controller RTL | met |
 | logic_reset: controller outputs unknown after reset | 0 | 0 | controller RTL in Icarus | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 0.056 ns, 0.123 ns | routed controller, extracted | met |
@@ -67,23 +67,26 @@ zero by 1.2 to 7.3 mV (design notes, section 4.5), and flash_offset_sigma
 rose from 7.52 mV (CI run of e493202, the bench's own edges) to 7.87 mV
 (CI run of b35b04e). With S's enable and the pin buffers (CI run of
 0f4d978) it came to 7.92 mV, 0.08 mV inside its limit, and the change was
-not traced to one cause. The CI run of 23d9b83 gave 7.92 mV again: the
-drivers of the U pairs and S are not in the flash_mc deck, and the gates
-they put on SEL_H and SEL_L kept their widths.
+not traced to one cause. The CI runs of 23d9b83 and 4c5dfdb gave
+7.92 mV again: the drivers of the U pairs and S are not in the flash_mc
+deck, and the gates they put on SEL_H and SEL_L kept their widths.
 
 The tester-mode threshold has moved with each change to the flash
 outputs. Against the direct bench it was 0.125, 1.625 and 0.375 mV off at
 tt, ss_cold and ff_hot in the CI run of b35b04e, 1.625, 0.375 and
 2.625 mV with S's enable at the first flash ready (0f4d978), and is now
 1.625, 0.125 and 2.375 mV with the U pairs moving on their decisions
-(23d9b83). At ss_hot the bench found no threshold inside its bracket
-before, and now finds one 3.375 mV off, over the 3 mV limit. The cause of
-these moves was not isolated.
+(23d9b83 and 4c5dfdb). At ss_hot the bench found no threshold inside its
+bracket before, then one 3.375 mV off (23d9b83), and 3.625 mV off in the
+CI run of 4c5dfdb, where the only change to the design since 23d9b83 is
+the array's TopMetal2 stubs (R 0.012 % lighter); both are over the 3 mV
+limit. The search's last step is 0.25 mV. The cause of these moves was
+not isolated.
 
 At 1.08 V on slow devices the flash step has not settled when R is
 decided. The conversion bench prints, for each held input, the top-plate
 difference at R less the same just before R's own step: in the CI run
-of 23d9b83 it is at most 3.9 mV at ss_cold (the inputs 2.5 to 4.3 LSB
+of 4c5dfdb it is at most 3.9 mV at ss_cold (the inputs 2.5 to 4.3 LSB
 from the sign threshold; about 3 LSB at the input), 0.7 mV at ss_hot and
 under 0.1 mV at tt and ff_hot. Each U pair moves on its comparator's
 decision and S on the first decision, and every held input converts
@@ -138,32 +141,36 @@ them, so the comparator sees about 0.73 of the sampled signal at ss_hot
 ### 2.2 CPU time
 
 The table gives the simulator CPU that each bench printed in the CI run
-of 23d9b83, against the budget of the architecture (section 7, CPU
+of 4c5dfdb, against the budget of the architecture (section 7, CPU
 minutes as printed under full load). One run of the conversion bench is
 three transients of four back-to-back conversions and the model's block
 runs on the same inputs. The channel transients run gear at reltol 1e-3,
-with xtrtol 7 for the held inputs (design notes, section 5.4).
+with xtrtol 7 for the held inputs (design notes, section 5.4). The same
+decks printed 43 to 85 % more CPU in the CI run of 23d9b83 (conversion
+9206 s, threshold 5218 s, flash_mc 12461 s), on the same circuits but for
+the array's TopMetal2 stubs; the cause of that spread between runs was
+not isolated.
 
 | Bench | CPU | Budget | Note |
 |---|---|---|---|
-| conversion, four corners | 9206 s (153 min): 2155 to 2382 s a corner | 110 min | twelve held inputs and the controller's loads; misses its budget (93 min with eight inputs in the CI run of b35b04e) |
-| threshold, four corners | 5218 s (87 min): 1256 to 1343 s a corner | 50 min | one tester-mode transient for the edges, eight direct runs, then a serial search of five steps in 4 mV either side of the direct threshold; misses its budget |
-| flash_mc, 30 samples at ss_cold | 12461 s (208 min): 345 to 496 s a sample | 100 min | eight runs a sample in one ngspice session, on the channel's edges (design notes, section 4.5); misses its budget |
-| model_sndr, four corners | 452 s: 101 to 129 s a corner, 92 to 115 s of it in block runs | 40 min with its fault, the logic bench, the flow and the other faults | its planted fault reruns it at every corner |
-| flow | 164 s | (in the 40 above) | two cores |
-| logic_bench | 1.2 s | (in the 40 above) | one Icarus run |
-| cdac configuration | 151 s for its rows, 13 s of DRC, 8 s for its fault (wall) | 10 min | `signoff run signoff/cdac.toml` |
+| conversion, four corners | 4988 s (83 min): 1179 to 1302 s a corner | 110 min | twelve held inputs and the controller's loads |
+| threshold, four corners | 3655 s (61 min): 857 to 962 s a corner | 50 min | one tester-mode transient for the edges, eight direct runs, then a serial search of five steps in 4 mV either side of the direct threshold; misses its budget |
+| flash_mc, 30 samples at ss_cold | 8107 s (135 min): 246 to 303 s a sample | 100 min | eight runs a sample in one ngspice session, on the channel's edges (design notes, section 4.5); misses its budget |
+| model_sndr, four corners | 373 s: 88 to 99 s a corner, 79 to 90 s of it in block runs | 40 min with its fault, the logic bench, the flow and the other faults | its planted fault reruns it at every corner |
+| flow | 130 s | (in the 40 above) | two cores |
+| logic_bench | 0.9 s | (in the 40 above) | one Icarus run |
+| cdac configuration | 70 s for its rows, 8 s of DRC, 4 s for its fault (wall) | 10 min | `signoff run signoff/cdac.toml` |
 
-A whole CI run (`.ci/run` on a fresh clone of 23d9b83 with an empty HOME)
-took 4486 s (75 minutes) of wall time on the 8-core machine,
+A whole CI run (`.ci/run` on a fresh clone of 4c5dfdb with an empty HOME)
+took 2816 s (47 minutes) of wall time on the 8-core machine,
 against the 45-minute budget and the 30-minute aim. The four conversion
-corners had finished 29 minutes into the run and the last flash_mc
-sample 52 minutes in. `signoff run` starts the benches in the order of
+corners had finished 16 minutes into the run and the last flash_mc
+sample 32 minutes in. `signoff run` starts the benches in the order of
 the rows, so the threshold bench, a serial chain, ran after the flash_mc
-samples and ended 71 minutes in (design notes, section 5.5). The planted
-faults took 209 s. flash_mc, threshold and conversion miss their
-budgets, and CI its budget and aim with them. This stands in
-`signoff/pending` as `ci_time`.
+samples and ended 45 minutes in (design notes, section 5.5). The planted
+faults took 134 s. flash_mc and threshold miss their budgets, and CI its
+budget and aim with them. This stands in `signoff/pending` as
+`ci_time`.
 
 The plot below shows the top-plate difference through the conversion of
 +4.3 LSB at tt (schematic with the extracted CDAC, drawn by
