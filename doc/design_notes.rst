@@ -410,8 +410,9 @@ simulations at the corner named.
    its width, so ``flash_edges`` and ``flash_mc`` are unchanged.
 
    The step at R has not settled at ss_cold. In the CI runs of 23d9b83
-   and 4c5dfdb the conversion bench left 2.4 to 3.9 mV at R at ss_cold for the inputs
-   2.5 to 4.3 LSB from the sign threshold, and up to 0.7 mV at ss_hot.
+   and 4c5dfdb the conversion bench left 2.4 to 3.9 mV at R at ss_cold
+   for the inputs 2.5 to 4.3 LSB from the sign threshold, and up to
+   0.7 mV at ss_hot.
    3.9 mV at the top plates is 5.3 mV, or 3 LSB, at the input through the
    array's top-plate share of 0.728 (``cdac_settle`` at ss_hot), over the
    5 mV that the flash error budget gives a step still settling
@@ -863,11 +864,11 @@ ss_hot on the extracted array unless stated otherwise.
    the via's centre leaves the inner half of the via outside TopMetal2,
    and the kit's KLayout deck does not flag it: its enclosure check
    measures only where a TopMetal2 edge faces the via from outside. Each
-   stub now starts 0.95 um inside the array from the via's centre (half
-   the 0.9 um via and the 0.5 um enclosure), and ``tests/test_layout.py``
+   stub starts 0.95 um inside the array from the via's centre (half the
+   0.9 um via and the 0.5 um enclosure), and ``tests/test_layout.py``
    draws the array and fails on any via piece outside either layer that
-   the via joins. The extra TopMetal2 over the end rows moves R from
-   0.842 % to 0.854 % light on the P side (``measure.weights``).
+   the via joins. With these stubs R is 0.854 % light on the P side
+   (``measure.weights``).
 
 6.7 Codes on the extracted array
    With the extracted array in the channel, the comparator sees 0.73 of

@@ -304,10 +304,10 @@ The table gives ``signoff sim signoff/logfoldsar.toml model_sndr`` at each
 corner, on the schematic blocks with the extracted CDAC array: 2031
 cycles in 4096 conversions (12.396 MHz) at -1 dBFS. With 8192 conversions
 the SNDR at ss_hot came out 0.18 dB higher (56.13 dB), and holding the
-sine in 20 ps steps in place of 100 ps moved it by 0.01 dB. These runs were made
-on an earlier drawing of the array, whose R was 0.842 % light against
-0.854 % now; the CI run of 4c5dfdb, on the present array, gives 56.30 (tt), 56.16 (ss_hot), 56.55 (ss_cold) and 55.86
-(ff_hot) dB.
+sine in 20 ps steps in place of 100 ps moved it by 0.01 dB. These runs
+were made on an earlier drawing of the array, whose R was 0.842 % light
+against 0.854 % now; the CI run of 4c5dfdb, on the present array, gives
+56.30 (tt), 56.16 (ss_hot), 56.55 (ss_cold) and 55.86 (ff_hot) dB.
 
 .. list-table::
    :header-rows: 1
