@@ -439,7 +439,8 @@ The table gives the extracted capacitance of each group between its
 bottom-plate net and its top plate, and its error against the schematic
 ratio with the unit taken from the whole side (2.449 fF). It is made by
 ``python3 -m measure.weights`` on the netlist of ``signoff extract
-signoff/cdac.toml cdac_array``.
+signoff/cdac.toml cdac_array`` on 4c5dfdb (extracted layout, capacitance
+only).
 
 ========  ==============  ==============  ================  ================
 Group     P (fF)          N (fF)          P error (%)       N error (%)

@@ -868,7 +868,7 @@ ss_hot on the extracted array unless stated otherwise.
    0.9 um via and the 0.5 um enclosure), and ``tests/test_layout.py``
    draws the array and fails on any via piece outside either layer that
    the via joins. With these stubs R is 0.854 % light on the P side
-   (``measure.weights``).
+   (``measure.weights`` on the extracted array of 4c5dfdb).
 
 6.7 Codes on the extracted array
    With the extracted array in the channel, the comparator sees 0.73 of

@@ -116,7 +116,8 @@ The table gives the extracted capacitance of each group between its
 bottom-plate net and its top plate, and its error against the
 schematic ratio with the unit taken from the whole side (2.449 fF). It is
 made by `python3 -m measure.weights build/extracted/cdac_array.spice`
-after `signoff extract signoff/cdac.toml cdac_array`.
+after `signoff extract signoff/cdac.toml cdac_array` on 4c5dfdb
+(extracted layout, capacitance only).
 
 | Group | P (fF) | N (fF) | P error (%) | N error (%) |
 |---|---|---|---|---|
